@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------------------
+# Makefile : oveiq netlists, testbenches and sign-off
+# ------------------------------------------------------------------------------
+
+SHELL        := /bin/bash
+.SHELLFLAGS  := -e -o pipefail -c
+.DEFAULT_GOAL := help
+
+CELLS        := quaddiv symgen signsel spine celllatch pacell
+SEQUENCES    := codes fullscale
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON       ?= python3
+CORNER       ?= tt
+
+NETLISTS     := $(CELLS:%=build/netlist/%.spice)
+COSIM        := $(SEQUENCES:%=build/cosim/%.vvp)
+
+export PDK   := ihp-sg13g2
+
+# ==============================================================================
+# Help
+# ==============================================================================
+
+.PHONY: help
+help: ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
+
+# ==============================================================================
+# Environment
+# ==============================================================================
+
+.PHONY: check-env
+check-env: ## check the kit and the tools
+	@if [ -z "$$PDK_ROOT" ]; then echo "error: PDK_ROOT is not set; it must hold ihp-sg13g2" >&2; exit 1; fi
+	@if [ ! -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" ]; then \
+	  echo "error: PDK_ROOT=$$PDK_ROOT has no ihp-sg13g2 ngspice models" >&2; exit 1; fi
+	@for tool in xschem ngspice iverilog signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || { echo "error: $(PYTHON) has no numpy" >&2; exit 1; }
+
+# ==============================================================================
+# Netlists and logic
+# ==============================================================================
+
+.PHONY: netlist cosim
+netlist: check-env $(NETLISTS) ## netlist the leaf cells from xschem
+
+# xschem exits 0 when a schematic is missing, so the netlist itself is checked.
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem --rcfile xschemrc -n -s -q -x -o ../$(@D) $*.sch > ../$(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no .subckt $* (see $(@D)/$*.log)" >&2; rm -f $@; exit 1; }
+
+cosim: $(COSIM) ## compile the allocator with each code sequence
+
+build/cosim/%.vvp: tb/alloc_cosim.sv rtl/alloc.sv tests/cases/%_sequence.svh
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -I tests/cases -DSEQUENCE='"$*_sequence.svh"' -o $@ tb/alloc_cosim.sv rtl/alloc.sv
+
+# ==============================================================================
+# Typical corner
+# ==============================================================================
+
+.PHONY: typ
+typ: netlist cosim ## run the codes testbench at tt and print power and phase
+	@mkdir -p build/typ
+	signoff sim signoff/oveiq.toml codes --corner $(CORNER) --samples 0 | tee build/typ/codes.log
+	@$(PYTHON) scripts/typ_table.py build/typ/codes.log
+
+# ==============================================================================
+# Tests and sign-off
+# ==============================================================================
+
+.PHONY: unit test
+unit: ## run the measurement unit tests
+	$(PYTHON) -m pytest -q tests
+
+test: netlist cosim unit ## build everything, run signoff on each configuration, print the open items
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+# ==============================================================================
+# Not built yet
+# ==============================================================================
+
+.PHONY: corners pex rtl model datasheet
+corners pex rtl model datasheet: ## not built yet (see signoff/pending)
+	@echo "error: make $@ is not built yet; signoff/pending lists it" >&2; exit 1
+
+.PHONY: clean
+clean: ## remove build/
+	rm -rf build

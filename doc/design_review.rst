@@ -1,0 +1,120 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst : review findings and the runs that cover them
+.. ------------------------------------------------------------------------------
+
+=============================
+oveiq design review findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reading alone, from three sides (ordinary
+operation, limits and mode changes, budgets), and a second review read the plan and the
+specification again. Each finding below has its failing case, its severity, the fix, and the
+testbench or run that covers it. A cover marked *built* runs in CI today. A cover marked
+*pending* is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - Both axis clocks drove 126 latches and 63 AO22 inputs every period. Built up from gate
+       counts, the clock path came to 3.8 to 6 mW at tt, which put (32,0) efficiency at ss_hot
+       between 14.5 and 18.2 %.
+     - blocking
+     - Retiming latches run from the once-per-symbol strobe LD, so only the gating latches and
+       AO22 inputs switch at the carrier rate. R_opt is 15 ohm and Rs 3 ohm.
+     - eff_backoff at every corner; codes and fullscale print the clock-path and driver powers
+       (*built*).
+   * - 2
+     - On (63,0) to (0,63) with new enables arriving 0.6 T after a CKI edge, ENI fell at 1.5 T
+       and ENQ rose at 0.75 T, so all 63 AO22 outputs gave one merged 0.75 T pulse.
+     - serious
+     - Every enable of every cell is retimed by one strobe inside a quarter period in which
+       every gating latch is opaque, and each gating latch passes it on its own clock's falling
+       edge.
+     - codes prints the widest bottom-plate pulse of cell 31 across the move (row
+       merged_pulse, at most T/2 + 20 ps), the narrowest strobe at any row, the settling margin
+       of every gated enable and the cells claimed twice, at every corner (*built*).
+   * - 3
+     - On (31,31) to (-20,17) with the update 50 ps after a PH0 falling edge, the sign
+       selector passed one more PH0 pulse while the cells took the new magnitude, so one period
+       carried I = +20.
+     - serious
+     - Both signs are retimed by the same strobe as the enables. The leaving gate closes at its
+       own falling edge and the arriving gate opens at its next falling edge, so the axis rests
+       low for exactly one period.
+     - codes passes both sign changes of each axis and prints the first-period vector beside
+       the settled one; row short_clock_pulses (*built*).
+   * - 4
+     - 6 ps of skew and 0.05 dB of amplitude difference give 3.45 % vector error at (0,63),
+       above the 3 % of function_typ. A plain NAND2-NAND2 AO22 gives I and Q different delays.
+     - serious
+     - At most 4 ps of skew at tt. The second NAND2 is split into two half-width stacks with
+       swapped input order.
+     - function_typ at tt, iq_phase at every corner (*built*).
+   * - 5
+     - An endpoint fit from 0 to -64 meets -64 at the amplitude of -63, so ideal cells show
+       0.98 LSB at -63.
+     - serious
+     - INL is taken over magnitudes 0 to 63 of each half-axis. -64 is a saturated input.
+     - inl from the model; alloc_bench checks that -64 gives the enables of -63 (*pending*).
+   * - 6
+     - A size slip in the pacell leaf moves every cell alike, so endpoint INL does not move and
+       the model still agrees with the transistors.
+     - serious
+     - model_inl takes its 63 cells from the dacarray netlist with a mismatch draw each. The
+       planted slip is one instance with twice the unit capacitor.
+     - the [[fault]] entry naming inl (*pending*).
+   * - 7
+     - The first per-run bounds added up to about 300 CPU minutes.
+     - serious
+     - One symbol per code, three-period windows, each bench's time limit from its measured
+       speed, longer sweeps as make targets.
+     - the CPU time of each bench and the CI wall time are recorded in the design notes
+       (*built*).
+   * - 8
+     - On a sign change the axis clock was said to rest low for T/2 to 3T/2.
+     - minor
+     - It rests exactly one period T.
+     - codes, sign changes of both axes (*built*).
+   * - 9
+     - Step (31,31) to (-20,17) at ss_hot. With the signs loaded on the both-low strobe, the new
+       sign had to pass the strobe gates, the sign latch and the enable latch before the leaving
+       phase rose, with 56 ps left for three gates.
+     - serious
+     - The strobe, for signs and enables alike, now lies in the quarter in which both axis
+       clocks are high. The leaving phase is high then, so its gate closes at its own falling
+       edge whatever the latch delays. The interlock reads the other enable through two
+       inverters, so the arriving latch closes on the old value.
+     - codes at every corner, sign changes of both axes and both together (*built*).
+   * - 10
+     - No bench or row observed the load instant, so a gating latch settling after its clock
+       rose would pass every row.
+     - serious
+     - codes checks every load at every corner: strobe width, settling margin of every gated
+       enable, cells with both enables high while both clocks are high, and short axis clock
+       pulses.
+     - project rows ld_width, setup_margin, double_claims, short_clock_pulses and merged_pulse
+       (*built*).
+   * - 11
+     - Q was never negative in the transistor runs, so the PH270 path of the Q selector was
+       never used.
+     - serious
+     - codes adds (17,-20) and (-20,-17), so Q changes sign alone both ways and both signs
+       change together. Their errors count in vector_error_pct.
+     - codes (*built*).
+   * - 12
+     - Supply power was averaged over three periods before a load, which leaves out the
+       strobe's own energy (about 0.24 mW, enough to move 18.3 % to 17.8 % at ss_hot).
+     - serious
+     - Each code used for efficiency or supply power is held two symbols, and supply power is
+       averaged over eight whole periods that hold one load.
+     - eff_backoff, eff_peak, supply_power (*built*).

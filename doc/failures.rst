@@ -1,0 +1,77 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst : design failures met on the way, cause and fix
+.. ------------------------------------------------------------------------------
+
+========================
+oveiq design failures
+========================
+
+Each failure below was met in a simulation of this project. The list is kept in the order
+the failures were met, with the cause and the fix that now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 32 33
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - 1
+     - d_cosim with Icarus gave wrong enables: the analog nodes changed a symbol late and in the
+       wrong order.
+     - d_cosim maps the first node of a bracket list to the most significant bit, and Icarus
+       passes only the low 32 bits of a wider port.
+     - The allocator wrapper leaves through four 32-bit words, and the deck lists the nodes from
+       the most significant bit down.
+   * - 2
+     - The whole-circuit operating point stalled in gmin and source stepping.
+     - Static latches and dividers with no preferred state, 126 of them, under a clock source.
+     - The testbenches start from zero with the supplies ramping in 0.5 ns, as at power-up,
+       and skip the operating point (uic).
+   * - 3
+     - A whole-circuit transient with 6,800 devices took four minutes for 6 ns and had not
+       finished 50 ns after 30 minutes.
+     - Every PSP device is evaluated at every Newton iteration (about 6.5 us each), and XSPICE
+       lowers trtol to 1 when A devices are present.
+     - celllatch went from 26 to 16 devices, the dummy ring is capacitors only, and the decks
+       set xtrtol = 7.
+   * - 4
+     - quaddiv locked at power-up with Q equal to QB in both latches, and at ss_hot the keepers
+       were too slow to break the state.
+     - The latches were exactly balanced.
+     - The data devices of the QB keeper pull up harder and those of the Q keeper pull down
+       harder, with dummy gates to balance the loads.
+   * - 5
+     - quaddiv clock edges alternated by 1.7 ps, which gave 4 to 8 ps of quadrature error.
+     - Unequal keeper clock devices made the clock load depend on the latch state.
+     - Only the keeper data devices are unequal, and the keepers are clocked one inverter
+       early (from CKP_B and CKN_B), so they turn off before the latch opens.
+   * - 6
+     - A clocked start-up stack in quaddiv gave 5 to 12 ps of quadrature error and still did
+       not start the divider at ss_hot.
+     - It unbalanced the loads of the latch outputs.
+     - Removed; failure 4's fix starts the divider.
+   * - 7
+     - The first celllatch (transmission-gate latches) took 240 ps from LD to EN at ss_hot.
+     - Four slow transitions through two resistive transmission gates.
+     - A clocked-inverter cut (26 devices) took its place, later replaced (failure 8).
+   * - 8
+     - With the load strobe in the quarter in which both axis clocks are low, the gated enable
+       settled 17 ps after its clock rose at ss_hot (60 ps before is needed).
+     - Strobe gates, the retiming latch and the gating latch all had to act within one
+       278 ps quarter, and the strobe arrives about 80 ps into it.
+     - The strobe now lies in the quarter in which both axis clocks are high, when every
+       gating latch is opaque. Each gating latch passes the new enable when its own clock falls,
+       which leaves half a period to settle. celllatch became a 16-device jam latch pair.
+   * - 9
+     - The jam latch could not be written high at ss_cold, and a retiming load was slow or
+       metastable there.
+     - A 0.15/0.5 um keeper NMOS was as strong as the two-PMOS pull-up, and LDB coupling pulled
+       the storage node back.
+     - Keeper NMOS at L = 1.0 um, transmission-gate PMOS at 0.8 um, gate NMOS at 0.3 um and a
+       0.4 um forward NMOS.
+   * - 10
+     - The pacell testbench paired the wrong edges at ss_hot.
+     - Clock to bottom plate exceeds T/4 there.
+     - Each edge is searched from its own clock edge.

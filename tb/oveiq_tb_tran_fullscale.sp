@@ -1,0 +1,20 @@
+* oveiq_tb_tran_fullscale : whole circuit at full scale on I, then on Q
+
+.include oveiq_bench.sp
+
+.model allocator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/fullscale.vvp"] delay=1p
+
+* XSPICE lowers trtol to 1 when A devices are present; the analog part keeps the usual 7
+.option method=gear xtrtol=7
+.tran 10p 50n uic
+
+.control
+set num_threads=1
+set filetype=binary
+* The centre load strobe marks the measurement windows
+save v(load) v(symclk) v(rst_n) i(vvddpa) i(vvddd) i(vvddck) v(xcore.xarray.ld_r3)
+run
+write fullscale.raw
+.endc
+
+.end

@@ -63,9 +63,8 @@ build/cosim/%.vvp: tb/alloc_cosim.sv rtl/alloc.sv tests/cases/%_sequence.svh
 
 .PHONY: typ
 typ: netlist cosim ## run the codes testbench at tt and print power and phase
-	@mkdir -p build/typ
-	signoff sim signoff/oveiq.toml codes --corner $(CORNER) --samples 0 | tee build/typ/codes.log
-	@$(PYTHON) scripts/typ_table.py build/typ/codes.log
+	signoff sim signoff/oveiq.toml codes --corner $(CORNER) --samples 0 --out build/typ
+	@$(PYTHON) scripts/typ_table.py build/typ/spec/codes/$(CORNER)/post.log
 
 # ==============================================================================
 # Tests and sign-off

@@ -30,7 +30,8 @@ testbench or run that covers it. A cover marked *built* runs in CI today. A cove
        between 14.5 and 18.2 %.
      - blocking
      - Retiming latches run from the once-per-symbol strobe LD, so only the gating latches and
-       AO22 inputs switch at the carrier rate. R_opt is 15 ohm and Rs 3 ohm.
+       AO22 inputs switch at the carrier rate. The plan's R_opt of 15 ohm and Rs of 3 ohm became
+       20 ohm and 1.2 ohm in the first cut, for AM-PM and settling, as the design notes say.
      - eff_backoff at every corner; codes and fullscale print the clock-path and driver powers
        (*built*).
    * - 2

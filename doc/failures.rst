@@ -75,3 +75,34 @@ the failures were met, with the cause and the fix that now stands.
      - The pacell testbench paired the wrong edges at ss_hot.
      - Clock to bottom plate exceeds T/4 there.
      - Each edge is searched from its own clock edge.
+   * - 11
+     - The output stage drew no current in the whole-circuit testbench, and the output stayed at
+       -24 dBm.
+     - On an instance line of more than about a hundred nodes ngspice 45 replaced the node vdd,
+       which shares its name with the parameter vdd, by the text {vdd}, so every final inverter
+       hung on a floating node. A short line keeps the node.
+     - No node of the levels above the leaves is named vdd; the output-stage supply is VDDPA.
+   * - 12
+     - Vector error 5.8 % at tt, worst at (31,31), and 4.6 % at (32,0), which is I alone.
+     - The final inverter is slowed by the charge that it moves onto Cu when the other cells are
+       idle, so the bottom-plate edge at (32,0) came 17 to 19 ps later than at (63,0), a 5 degree
+       phase shift that grows as the code falls (AM-PM). The slowing was 34 ps from full scale to
+       a single cell, against about 12 ps of Ron Cu.
+     - The driver was made 2.5 times stronger (final inverter 13/21 um, pre-driver 3.3/5.3 um,
+       AO22 twice the first cut). A one-cell study with the other 62 cells either switching or
+       idle gave 34 ps with the first driver, 18 ps with twice it and 14 ps with 2.5 times it.
+   * - 13
+     - With Cu halved (31.9 fF) to cut AM-PM, the (32,0) error fell to 0.8 %, but (0,63) and
+       (31,31) rose to 4.8 % and I and Q differed by 0.37 dB.
+     - C1 = 2 pF needs L1 = 20 nH, so the loaded T-match settled with a 1.9 ns time constant and
+       was still moving in the measurement window, four to five periods after the load.
+     - Cu went back to 63.5 fF and R_opt from 15 to 20 ohm, which gives a time constant of about
+       1 ns with C1 = 4 pF.
+   * - 14
+     - I and Q seemed 1.4 degrees apart at full scale.
+     - The T-match had not settled from the previous code in the measurement window (time
+       constant 1.3 ns with R_opt = 15 ohm). The phases themselves were within 0.3 ps at the
+       sign selector outputs in the start-up testbench.
+     - R_opt of 20 ohm (failure 13), and fullscale holds each code for two symbols and measures
+       it early in its second symbol.
+

@@ -103,15 +103,20 @@ class Run:
         symbol_edges = crossings(self.time, vector(waves, "v(symclk)"), self.half)
         symbol_edges = symbol_edges[symbol_edges > release[0]]
         self.strobes = crossings(self.time, self.ld(3), self.half)
+
+        # One load strobe in each symbol, except the first symbol after reset, in which the
+        # strobe generator may not have started yet; that step is then never loaded
         self.loads = []
-        for step in range(len(sequence) + 1):
-            if step >= len(symbol_edges):
+        for step, edge in enumerate(symbol_edges[:len(sequence) + 1]):
+            stop = symbol_edges[step + 1] if step + 1 < len(symbol_edges) else math.inf
+            inside = self.strobes[(self.strobes > edge) & (self.strobes < stop)]
+            if len(inside) > 1:
+                raise MeasureError(f"{len(inside)} load strobes in symbol {step}")
+            if not len(inside) and step:
+                if stop < math.inf:
+                    raise MeasureError(f"symbol {step} has no load strobe")
                 break
-            self.loads.append(first_after(self.strobes, symbol_edges[step]))
-        for step in range(1, len(self.loads)):
-            between = numpy.sum((self.strobes > self.loads[step - 1]) & (self.strobes < self.loads[step]))
-            if between:
-                raise MeasureError(f"{between} extra load strobes in symbol {step - 1}")
+            self.loads.append(inside[0] if len(inside) else None)
 
     def ld(self, row):
         return vector(self.waves, f"v({ARRAY}.ld_r{row})")
@@ -119,7 +124,15 @@ class Run:
     def load(self, step):
         if step >= len(self.loads):
             raise MeasureError(f"the run ends before the load of step {step}")
+        if self.loads[step] is None:
+            raise MeasureError(f"step {step} was never loaded")
         return self.loads[step]
+
+    def first_load(self):
+        loaded = [load for load in self.loads if load is not None]
+        if not loaded:
+            raise MeasureError("no step was loaded")
+        return loaded[0]
 
     def phasor(self, step, periods=3):
         """Fundamental at LOAD over the last whole periods before the next load."""
@@ -158,9 +171,13 @@ def held_step(sequence, code):
 
 
 def step_of(sequence, code):
+    """The last step of the first run of steps that hold code."""
     if code not in sequence:
         raise MeasureError(f"the sequence has no step {code}")
-    return sequence.index(code)
+    step = sequence.index(code)
+    while step + 1 < len(sequence) and sequence[step + 1] == code:
+        step += 1
+    return step
 
 
 # ==============================================================================
@@ -170,7 +187,7 @@ def step_of(sequence, code):
 def load_checks(run, rows, probe):
     """Strobe width, gating latch settling margin, double claims and short clock pulses."""
     figures, time, vdd = {}, run.time, run.vdd
-    first = run.load(0)
+    first = run.first_load()
 
     widths = [stop - start for row in range(ROWS) for start, stop in pulses(time, run.ld(row), run.half) if start >= first - PERIOD]
     if not widths:
@@ -247,9 +264,12 @@ def codes(run, rows, probe):
     full_scale, rotation = abs(reference), cmath.exp(-1j * cmath.phase(reference))
     lsb = full_scale / CELLS
 
-    # The last step repeats the one before it only to hold the efficiency window
+    # The first step repeats the second in case the first symbol is never loaded, and the
+    # last repeats the one before it only to hold the efficiency window
     errors = []
     for step, code in enumerate(sequence[:-1]):
+        if run.loads[step] is None:
+            continue
         measured = run.phasor(step) * rotation
         kept = clamp(code)
         wanted = complex(kept[0], -kept[1]) * lsb
@@ -280,9 +300,9 @@ def codes(run, rows, probe):
 def fullscale(run):
     figures = {}
     sequence = run.sequence
-    held = held_step(sequence, (CELLS, 0))
+    held = step_of(sequence, (CELLS, 0))
     in_phase = run.held_phasor(held)
-    quadrature = run.held_phasor(held_step(sequence, (0, CELLS)))
+    quadrature = run.held_phasor(step_of(sequence, (0, CELLS)))
     figures["pout_i_dbm"] = dbm(in_phase)
     figures["pout_q_dbm"] = dbm(quadrature)
     figures["phase_iq_deg"] = math.degrees(cmath.phase(in_phase / quadrature))

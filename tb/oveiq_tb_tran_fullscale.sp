@@ -6,7 +6,7 @@
 
 * XSPICE lowers trtol to 1 when A devices are present; the analog part keeps the usual 7
 .option method=gear xtrtol=7
-.tran 10p 50n uic
+.tran 10p 58n uic
 
 .control
 set num_threads=1

@@ -110,7 +110,7 @@ def test_raw_file_cut_off_or_garbled_fails(tmp_path):
 
 def test_sequence_of_the_codes_testbench():
     sequence = rfdac_measure.read_sequence(ROOT / "tests" / "cases" / "codes_sequence.svh")
-    assert sequence == [(63, 0), (0, 63), (31, 31), (17, -20), (-20, 17), (-20, -17), (32, 0), (32, 0)]
+    assert sequence == [(63, 0), (63, 0), (0, 63), (31, 31), (17, -20), (-20, 17), (-20, -17), (32, 0), (32, 0)]
 
 
 def test_garbled_sequence_fails(tmp_path):
@@ -132,17 +132,17 @@ def test_sharing_rule(code, kept):
 def synthetic_fullscale(amplitude_i, amplitude_q, lag_q_degrees, vdd=1.2, currents=(-8e-3, -4e-3, -2e-3)):
     symbol = 8 * PERIOD
     first = 1e-9
-    time = uneven_time(first + 4 * symbol + 6 * PERIOD, 4e-12)
+    time = uneven_time(first + 5 * symbol + 6 * PERIOD, 4e-12)
     waves = {"time": time}
     waves["v(rst_n)"] = vdd * numpy.clip((time - 0.2e-9) / 0.1e-9, 0, 1)
-    symbol_edges = [(first + n * symbol, first + n * symbol + symbol / 2) for n in range(5)]
+    symbol_edges = [(first + n * symbol, first + n * symbol + symbol / 2) for n in range(6)]
     waves["v(symclk)"] = vdd * square(time, symbol_edges)
-    loads = [first + n * symbol + 4.25 * PERIOD for n in range(5)]
+    loads = [first + n * symbol + 4.25 * PERIOD for n in range(6)]
     waves["v(xcore.xarray.ld_r3)"] = vdd * square(time, [(load, load + PERIOD / 4) for load in loads])
     omega = 2 * math.pi * CARRIER
     in_phase = amplitude_i * numpy.cos(omega * time + 0.3)
     quadrature = amplitude_q * numpy.cos(omega * time + 0.3 - math.radians(lag_q_degrees))
-    waves["v(load)"] = numpy.where(time < loads[2] + PERIOD / 2, in_phase, quadrature)
+    waves["v(load)"] = numpy.where(time < loads[3] + PERIOD / 2, in_phase, quadrature)
     for source, current in zip(("vvddpa", "vvddd", "vvddck"), currents):
         waves[f"i({source})"] = numpy.full_like(time, current)
     return waves
@@ -150,7 +150,7 @@ def synthetic_fullscale(amplitude_i, amplitude_q, lag_q_degrees, vdd=1.2, curren
 
 def test_fullscale_figures():
     waves = synthetic_fullscale(1.2, 1.1, 90.0)
-    sequence = [(63, 0), (63, 0), (0, 63), (0, 63)]
+    sequence = [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)]
     figures = rfdac_measure.fullscale(rfdac_measure.Run(waves, sequence, 1.2))
     assert figures["pout_i_dbm"] == pytest.approx(10 * math.log10(1.2 ** 2 / 100 / 1e-3), abs=0.01)
     assert figures["phase_iq_deg"] == pytest.approx(90.0, abs=0.2)
@@ -162,24 +162,43 @@ def test_fullscale_figures():
 
 def test_fullscale_swapped_axes_and_amplitudes():
     waves = synthetic_fullscale(1.1, 1.2, -90.0)
-    figures = rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
+    figures = rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
     assert figures["phase_iq_deg"] == pytest.approx(-90.0, abs=0.2)
     assert figures["iq_amp_db"] == pytest.approx(20 * math.log10(1.1 / 1.2), abs=0.01)
 
 
 def test_fullscale_without_its_last_load_fails():
     waves = synthetic_fullscale(1.2, 1.1, 90.0)
-    keep = waves["time"] < 1e-9 + 3 * 8 * PERIOD + 6 * PERIOD
+    keep = waves["time"] < 1e-9 + 4 * 8 * PERIOD + 6 * PERIOD
     waves = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(MeasureError):
-        rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
+        rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
+
+
+def drop_strobes(waves, start, stop):
+    time = waves["time"]
+    waves["v(xcore.xarray.ld_r3)"] = numpy.where((time > start) & (time < stop), 0.0, waves["v(xcore.xarray.ld_r3)"])
+    return waves
+
+
+def test_first_symbol_without_a_load_is_skipped():
+    waves = drop_strobes(synthetic_fullscale(1.2, 1.1, 90.0), 0, 1e-9 + 8 * PERIOD)
+    run = rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2)
+    assert run.loads[0] is None
+    assert rfdac_measure.fullscale(run)["phase_iq_deg"] == pytest.approx(90.0, abs=0.2)
+
+
+def test_later_symbol_without_a_load_fails():
+    waves = drop_strobes(synthetic_fullscale(1.2, 1.1, 90.0), 1e-9 + 8 * PERIOD, 1e-9 + 16 * PERIOD)
+    with pytest.raises(MeasureError):
+        rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2)
 
 
 def test_missing_vector_fails():
     waves = synthetic_fullscale(1.2, 1.1, 90.0)
     del waves["i(vvddck)"]
     with pytest.raises(MeasureError):
-        rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
+        rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
 
 
 def test_command_fails_without_supply_voltage(tmp_path, monkeypatch):

@@ -25,15 +25,30 @@ two signs, clocked at 112.5 MS/s by the divider's own symbol clock.
 ## 2. Results
 
 The table gives the figures of the first transistor cut at the typical corner (tt, 1.2 V,
-27 C). Every figure is simulated on the schematic, with estimated wire loads; nothing is
-extracted yet. Each names the testbench and run that made it.
+27 C), from the CI run of `signoff run signoff/oveiq.toml` on this commit. Every figure is
+simulated on the schematic with estimated wire loads; nothing is extracted yet. Each row names
+its testbench.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-RESULTS_TABLE
+| Peak output at (63,0), 50 ohm | at least 5 dBm | 9.95 dBm | fullscale, schematic |
+| Efficiency at (63,0), drivers and divider included | at least 30 % (stretch 40 %) | 40.2 % | fullscale, schematic |
+| Efficiency at (32,0) | at least 18 % | 21.1 % | codes, schematic |
+| Full-scale I over Q amplitude | within 0.15 dB | 0.003 dB | fullscale, schematic |
+| Phase of full-scale I over Q | 87 to 93 deg | 89.98 deg | fullscale, schematic |
+| Supply power at (63,0) | at most 26 mW | 24.6 mW | fullscale, schematic |
+| Vector error, seven codes, tt | at most 3 % | 2.96 % at (31,31) | codes, schematic |
+| Divider start-up after VDD reaches 90 % | at most 4 periods | 0.95 | startup, schematic |
+| Output power and phase, (63,0) | | 9.95 dBm, 0 deg (reference) | codes, schematic |
+| Output power and phase, (0,63) | | 9.93 dBm, -89.86 deg | codes, schematic |
+| Output power and phase, (31,31) | | 6.64 dBm, -47.21 deg | codes, schematic |
+| Output power and phase, (-20,17) | | 2.25 dBm, -142.82 deg | codes, schematic |
 
-The other corners, mismatch and the drawn array are not run yet; `signoff/pending` lists every
-row and part that is open.
+The same run also takes every bench at ss_hot, ss_cold and ff_cold and eight mismatch samples
+of fullscale. The vector error there reaches 6.6 % at ss_hot and 6.9 % at ss_cold against 6 %,
+which is open; every other row that has a bench is met at every corner. The model, the
+allocator's own bench and flow, and the drawn array are not built yet. `signoff/pending` lists
+every row and part that is open, and CI prints it.
 
 ## 3. Use
 
@@ -44,8 +59,9 @@ make typ     # netlists the schematics, runs the codes testbench at tt, prints p
 make test    # builds everything, runs the unit tests and signoff on each configuration
 ```
 
-`make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17). `make
-test` is what `.ci/run` calls. `make help` lists the other targets. A missing or wrong
+`make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17), and
+takes about 25 minutes of one core. `make test` is what `.ci/run` calls; it took 39 minutes on
+8 cores. `make help` lists the other targets. A missing or wrong
 `PDK_ROOT`, a missing tool or a failed simulation stops either command with an error that
 names it.
 

@@ -39,6 +39,8 @@ because a run showed the plan's version failing or costing more than it allows.
        enables alike. Every gating latch is opaque then and passes the new enable when its own
        clock falls, so the enable has half a period to settle. With the plan's strobe the
        celllatch testbench showed the gated enable settling 17 ps after CK rose at ss_hot.
+       LD now reaches the cells 110 to 190 ps into the quarter, and any delay up to three
+       quarters of a period is safe, so its path no longer needs matching to the axis spines.
    * - symgen
      - clocks of the V and W domains, two clock gates, outputs LDS and LD
      - one clock gate in the V domain; the W path is gone (164 devices, was 208)
@@ -68,7 +70,8 @@ because a run showed the plan's version failing or costing more than it allows.
    * - quaddiv latches
      - single-ended static latches
      - each latch drives Q and QB from its own clocked inverter, with slightly unequal keepers
-       so that the ring cannot rest with Q equal to QB at power-up (design failures 4 to 6)
+       so that the ring cannot rest with Q equal to QB at power-up (design failures 4 to 6),
+       and a dummy inverter on PH90, PH180 and PH270 that copies the load of symgen on PH0
 
 2. Block runs
 =============
@@ -88,51 +91,51 @@ come from characterisation decks of the first cut that are not kept in the proje
    * - Rn / Rp of one final inverter (ohm)
      - 55.1 / 95.6
      - 82.0 / 139.2
-     - pacell_tb_tran_drive, signoff sim
+     - pacell testbench, CI run
    * - Rs, 63 drivers in parallel (ohm)
      - 1.20
      - 1.76
-     - pacell_tb_tran_drive
+     - pacell testbench, CI run
    * - Cu from the kit model (fF)
      - 63.5
      - 69.8
-     - pacell_tb_tran_drive
+     - pacell testbench, CI run
    * - Energy a period from both supplies, less the charge into Cu (fJ)
      - 184
      - 144
-     - pacell_tb_tran_drive
+     - pacell testbench, CI run
    * - I to Q delay difference of one cell (ps)
      - -0.75
      - -0.99
-     - pacell_tb_tran_drive
+     - pacell testbench, CI run
    * - celllatch CK input / LD input (fF)
      - 1.36 / 1.45
      - 1.31 / 1.40
-     - celllatch_tb_tran_timing
+     - celllatch testbench, CI run
    * - celllatch gated enable settled before CK rises (ps)
      - 361
      - 252
-     - celllatch_tb_tran_timing
+     - celllatch testbench, CI run
    * - quaddiv latch clock to output (ps), limit 111 at ss_hot
      - 65.8
      - 103.3
-     - first-cut characterisation
+     - characterisation of the first cut, not kept
    * - quaddiv power with 25 fF a phase (uW)
      - 443
      - 351
-     - first-cut characterisation
+     - characterisation of the first cut, not kept
    * - symgen power / one signsel power (uW)
      - 89.7 / 37.0
      - 70.7 / 29.6
-     - first-cut characterisation
+     - characterisation of the first cut, not kept
    * - signsel PHA or PHB to CKX (ps)
      - 105.7
      - 163 to 168
-     - first-cut characterisation
+     - characterisation of the first cut, not kept
    * - LD width at symgen, one pulse a symbol (ps)
      - 308 to 335
      - 306 to 347
-     - first-cut characterisation
+     - characterisation of the first cut, not kept
 
 
 3. Whole circuit at the typical corner
@@ -254,8 +257,8 @@ more and the run gives 18.5 %, the lowest of the four corners and the closest to
 Each bench was timed at tt on one thread, in the CI run, from the start of its ngspice run to
 the end of its log. The plan allowed 6 minutes for fullscale and 12 for codes. Both are over,
 because every PSP device is evaluated at every Newton iteration (about 6.5 us each) and the
-array holds about 4,000 of them; the CI run of all benches, corners, samples and the planted
-fault took 39 minutes on 8 cores.
+whole circuit holds about 3,500 of them; the CI run of all benches, corners, samples and the planted
+fault took 37 minutes (2,209 s) on 8 cores in the last .ci/run on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +271,7 @@ fault took 39 minutes on 8 cores.
    * - codes
      - 95 ns, nine symbols
      - 24.7 min
-     - about 4,000 devices; the limit set for CI is 90 min
+     - about 3,500 MOS devices; the limit set for CI is 90 min
    * - fullscale
      - 58 ns, five symbols
      - 16.2 min

@@ -268,7 +268,7 @@ def codes(run, rows, probe):
     # last repeats the one before it only to hold the efficiency window
     errors = []
     for step, code in enumerate(sequence[:-1]):
-        if run.loads[step] is None:
+        if step < len(run.loads) and run.loads[step] is None:
             continue
         measured = run.phasor(step) * rotation
         kept = clamp(code)

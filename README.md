@@ -60,7 +60,7 @@ make test    # builds everything, runs the unit tests and signoff on each config
 ```
 
 `make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17), and
-takes about 25 minutes of one core. `make test` is what `.ci/run` calls; it took 39 minutes on
+takes 23 minutes of one core. `make test` is what `.ci/run` calls; it took 37 minutes on
 8 cores. `make help` lists the other targets. A missing or wrong
 `PDK_ROOT`, a missing tool or a failed simulation stops either command with an error that
 names it.

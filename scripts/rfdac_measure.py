@@ -162,14 +162,6 @@ class Run:
         return output, powers
 
 
-def held_step(sequence, code):
-    """The second of two equal steps holding code."""
-    for step in range(1, len(sequence)):
-        if sequence[step] == sequence[step - 1] == code:
-            return step
-    raise MeasureError(f"the sequence never holds {code} for two symbols")
-
-
 def step_of(sequence, code):
     """The last step of the first run of steps that hold code."""
     if code not in sequence:
@@ -177,6 +169,14 @@ def step_of(sequence, code):
     step = sequence.index(code)
     while step + 1 < len(sequence) and sequence[step + 1] == code:
         step += 1
+    return step
+
+
+def held_step(sequence, code):
+    """As step_of, for a code that the step before holds too."""
+    step = step_of(sequence, code)
+    if not step or sequence[step - 1] != code:
+        raise MeasureError(f"the sequence never holds {code} for two symbols")
     return step
 
 
@@ -300,9 +300,9 @@ def codes(run, rows, probe):
 def fullscale(run):
     figures = {}
     sequence = run.sequence
-    held = step_of(sequence, (CELLS, 0))
+    held = held_step(sequence, (CELLS, 0))
     in_phase = run.held_phasor(held)
-    quadrature = run.held_phasor(step_of(sequence, (0, CELLS)))
+    quadrature = run.held_phasor(held_step(sequence, (0, CELLS)))
     figures["pout_i_dbm"] = dbm(in_phase)
     figures["pout_q_dbm"] = dbm(quadrature)
     figures["phase_iq_deg"] = math.degrees(cmath.phase(in_phase / quadrature))

@@ -129,6 +129,9 @@ def test_sharing_rule(code, kept):
 # Fullscale figures from known waveforms
 # ==============================================================================
 
+FULLSCALE = [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)]
+
+
 def synthetic_fullscale(amplitude_i, amplitude_q, lag_q_degrees, vdd=1.2, currents=(-8e-3, -4e-3, -2e-3)):
     symbol = 8 * PERIOD
     first = 1e-9
@@ -150,8 +153,7 @@ def synthetic_fullscale(amplitude_i, amplitude_q, lag_q_degrees, vdd=1.2, curren
 
 def test_fullscale_figures():
     waves = synthetic_fullscale(1.2, 1.1, 90.0)
-    sequence = [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)]
-    figures = rfdac_measure.fullscale(rfdac_measure.Run(waves, sequence, 1.2))
+    figures = rfdac_measure.fullscale(rfdac_measure.Run(waves, FULLSCALE, 1.2))
     assert figures["pout_i_dbm"] == pytest.approx(10 * math.log10(1.2 ** 2 / 100 / 1e-3), abs=0.01)
     assert figures["phase_iq_deg"] == pytest.approx(90.0, abs=0.2)
     assert figures["iq_amp_db"] == pytest.approx(20 * math.log10(1.2 / 1.1), abs=0.01)
@@ -162,7 +164,7 @@ def test_fullscale_figures():
 
 def test_fullscale_swapped_axes_and_amplitudes():
     waves = synthetic_fullscale(1.1, 1.2, -90.0)
-    figures = rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
+    figures = rfdac_measure.fullscale(rfdac_measure.Run(waves, FULLSCALE, 1.2))
     assert figures["phase_iq_deg"] == pytest.approx(-90.0, abs=0.2)
     assert figures["iq_amp_db"] == pytest.approx(20 * math.log10(1.1 / 1.2), abs=0.01)
 
@@ -172,7 +174,7 @@ def test_fullscale_without_its_last_load_fails():
     keep = waves["time"] < 1e-9 + 4 * 8 * PERIOD + 6 * PERIOD
     waves = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(MeasureError):
-        rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
+        rfdac_measure.fullscale(rfdac_measure.Run(waves, FULLSCALE, 1.2))
 
 
 def drop_strobes(waves, start, stop):
@@ -183,7 +185,7 @@ def drop_strobes(waves, start, stop):
 
 def test_first_symbol_without_a_load_is_skipped():
     waves = drop_strobes(synthetic_fullscale(1.2, 1.1, 90.0), 0, 1e-9 + 8 * PERIOD)
-    run = rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2)
+    run = rfdac_measure.Run(waves, FULLSCALE, 1.2)
     assert run.loads[0] is None
     assert rfdac_measure.fullscale(run)["phase_iq_deg"] == pytest.approx(90.0, abs=0.2)
 
@@ -191,14 +193,14 @@ def test_first_symbol_without_a_load_is_skipped():
 def test_later_symbol_without_a_load_fails():
     waves = drop_strobes(synthetic_fullscale(1.2, 1.1, 90.0), 1e-9 + 8 * PERIOD, 1e-9 + 16 * PERIOD)
     with pytest.raises(MeasureError):
-        rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2)
+        rfdac_measure.Run(waves, FULLSCALE, 1.2)
 
 
 def test_missing_vector_fails():
     waves = synthetic_fullscale(1.2, 1.1, 90.0)
     del waves["i(vvddck)"]
     with pytest.raises(MeasureError):
-        rfdac_measure.fullscale(rfdac_measure.Run(waves, [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)], 1.2))
+        rfdac_measure.fullscale(rfdac_measure.Run(waves, FULLSCALE, 1.2))
 
 
 def test_command_fails_without_supply_voltage(tmp_path, monkeypatch):

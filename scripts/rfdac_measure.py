@@ -184,6 +184,125 @@ def held_step(sequence, code):
 # Load instant
 # ==============================================================================
 
+def enables(code):
+    """Enables of every cell for a code pair: I fills from cell 0, Q from cell 62."""
+    size_i, size_q = (abs(int(part)) for part in clamp(code))
+    return {"i": [cell < size_i for cell in range(CELLS)],
+            "q": [cell >= CELLS - size_q for cell in range(CELLS)]}
+
+
+def signs(code):
+    return {"i": code[0] < 0, "q": code[1] < 0}
+
+
+def loaded_steps(run):
+    """(step, load time, code) of every step that was loaded, in order; the logic holds the last code."""
+    last = len(run.sequence) - 1
+    return [(step, load, run.sequence[min(step, last)]) for step, load in enumerate(run.loads) if load is not None]
+
+
+def row_strobe(run, row, load):
+    """The rising edge of the row's load strobe that belongs to the centre row's load."""
+    edges = crossings(run.time, run.ld(row), run.half)
+    near = edges[numpy.abs(edges - load) < PERIOD / 2]
+    if len(near) != 1:
+        raise MeasureError(f"row {row} has {len(near)} strobe edges at the load at {load * 1e9:.3f} ns")
+    return near[0]
+
+
+def enable_moves(run, rows):
+    """Deviations from one move of every changed gated enable, on its own clock's fall.
+
+    After each load every gated enable that the new code changes must cross half supply
+    exactly once, after the first fall of its own row clock and before the next rise, and
+    every other enable must not cross at all. The reset leaves every enable low. Returns the
+    count of deviations and the settling margins of the moves that were on time."""
+    time, vdd = run.time, run.vdd
+    steps = loaded_steps(run)
+    deviations, margins = 0, []
+    before = enables((0, 0))
+    for index, (step, load, code) in enumerate(steps):
+        after = enables(code)
+        stop_centre = steps[index + 1][1] if index + 1 < len(steps) else None
+        for cell, row in rows.items():
+            start = row_strobe(run, row, load)
+            stop = row_strobe(run, row, stop_centre) if stop_centre is not None else time[-1]
+            for axis in ("i", "q"):
+                enable = vector(run.waves, f"v({ARRAY}.xslice{cell}.en{axis}_gated)")
+                clock = vector(run.waves, f"v({ARRAY}.ck{axis}_r{row})")
+                moved = numpy.concatenate([crossings(time, enable, run.half, rising) for rising in (True, False)])
+                moved = moved[(moved > start) & (moved < stop)]
+                level = numpy.interp(stop - 1e-12, time, enable)
+                if abs(level - vdd * after[axis][cell]) > 0.1 * vdd:
+                    deviations += 1
+                    continue
+                if after[axis][cell] == before[axis][cell]:
+                    deviations += len(moved) > 0
+                    continue
+                if len(moved) != 1:
+                    deviations += 1
+                    continue
+                falls = crossings(time, clock, run.half, False)
+                falls = falls[falls > start]
+                rises = crossings(time, clock, run.half, True)
+                if not len(falls) or not len(rises[rises > falls[0]]):
+                    deviations += 1
+                    continue
+                fall = falls[0]
+                rise = rises[rises > fall][0]
+                if not fall < moved[0] < rise:
+                    deviations += 1
+                    continue
+                target = 0.9 * vdd if after[axis][cell] else 0.1 * vdd
+                settled = crossings(time, enable, target, bool(after[axis][cell]))
+                margins.append(rise - first_after(settled, moved[0] - 1e-12))
+        before = after
+    return deviations, margins
+
+
+def clock_rests(run):
+    """Deviations of the row clocks from one pulse a period and one period of rest a sign change.
+
+    From a period before the first load every row clock must rise once a period, except that a
+    sign change of its axis stops it for exactly one period, from the pulse in which the load
+    falls. Any other spacing of rising edges, a sign change without its rest, a rest without a
+    sign change, and a clock that stops before the run ends are deviations. The reset leaves
+    both signs positive."""
+    time = run.time
+    steps = loaded_steps(run)
+    start = steps[0][1] - PERIOD
+    deviations = 0
+    for row in range(ROWS):
+        changes = {"i": [], "q": []}
+        previous = signs((0, 0))
+        for step, load, code in steps:
+            now = signs(code)
+            for axis in ("i", "q"):
+                if now[axis] != previous[axis]:
+                    changes[axis].append(row_strobe(run, row, load))
+            previous = now
+        for axis in ("i", "q"):
+            rises = crossings(time, vector(run.waves, f"v({ARRAY}.ck{axis}_r{row})"), run.half)
+            rises = rises[rises > start]
+            if not len(rises) or rises[-1] < time[-1] - 1.5 * PERIOD:
+                deviations += 1
+                continue
+            rests = []
+            for edge, spacing in zip(rises[:-1], numpy.diff(rises)):
+                if abs(spacing - PERIOD) < 0.2 * PERIOD:
+                    continue
+                if abs(spacing - 1.5 * PERIOD) < 0.2 * PERIOD:
+                    rests.append(edge)
+                else:
+                    deviations += 1
+            for load in changes[axis]:
+                owned = [edge for edge in rests if load - 0.75 * PERIOD < edge < load + 0.25 * PERIOD]
+                deviations += len(owned) != 1
+            deviations += sum(1 for edge in rests
+                              if not any(load - 0.75 * PERIOD < edge < load + 0.25 * PERIOD for load in changes[axis]))
+    return deviations
+
+
 def load_checks(run, rows, probe):
     """Strobe width, gating latch settling margin, double claims and short clock pulses."""
     figures, time, vdd = {}, run.time, run.vdd
@@ -194,32 +313,13 @@ def load_checks(run, rows, probe):
         raise MeasureError("no load strobe pulse at the rows")
     figures["ld_width_ps"] = min(widths) * 1e12
 
-    # An enable may change only while its own clock is low, and must settle before that clock
-    # rises; a change while the clock is high counts as negative margin.
-    margins = []
-    for cell, row in rows.items():
-        strobe_edges = crossings(time, run.ld(row), run.half)
-        strobe_edges = strobe_edges[strobe_edges >= first - PERIOD]
-        for axis in ("i", "q"):
-            enable = vector(run.waves, f"v({ARRAY}.xslice{cell}.en{axis}_gated)")
-            clock = vector(run.waves, f"v({ARRAY}.ck{axis}_r{row})")
-            clock_edges = crossings(time, clock, run.half)
-            for rising, level in ((True, 0.9 * vdd), (False, 0.1 * vdd)):
-                moved = crossings(time, enable, run.half, rising)
-                settled = crossings(time, enable, level, rising)
-                for strobe in strobe_edges:
-                    near = moved[(moved > strobe - PERIOD / 4) & (moved < strobe + 1.25 * PERIOD)]
-                    if not len(near):
-                        continue
-                    if numpy.interp(near[0], time, clock) > run.half:
-                        earlier = clock_edges[clock_edges < near[0]]
-                        margins.append(earlier[-1] - near[0] if len(earlier) else -PERIOD)
-                    else:
-                        settle = first_after(settled, near[0] - 1e-12)
-                        margins.append(first_after(clock_edges, near[0]) - settle)
+    moves, margins = enable_moves(run, rows)
     if not margins:
         raise MeasureError("no enable changed at any load")
     figures["setup_margin_ps"] = min(margins) * 1e12
+    figures["move_deviations"] = moves
+    figures["clock_deviations"] = clock_rests(run)
+    figures["load_deviations"] = moves + figures["clock_deviations"]
 
     # A double claim is a cell with both enables high while both axis clocks are high
     claimed = 0
@@ -257,15 +357,15 @@ def load_checks(run, rows, probe):
 # Benches
 # ==============================================================================
 
-def codes(run, rows, probe):
+def vectors(run):
+    """Power, phase and vector error of every loaded code, against (63,0)."""
     figures = {}
     sequence = run.sequence
     reference = run.phasor(step_of(sequence, (CELLS, 0)))
     full_scale, rotation = abs(reference), cmath.exp(-1j * cmath.phase(reference))
     lsb = full_scale / CELLS
 
-    # The first step repeats the second in case the first symbol is never loaded, and the
-    # last repeats the one before it only to hold the efficiency window
+    # The last step only closes the window of the one before it
     errors = []
     for step, code in enumerate(sequence[:-1]):
         if step < len(run.loads) and run.loads[step] is None:
@@ -287,7 +387,12 @@ def codes(run, rows, probe):
             figures[f"settled_{name}_i_lsb"] = measured.real / lsb
             figures[f"settled_{name}_q_lsb"] = -measured.imag / lsb
     figures["vector_error_pct"] = max(errors)
+    return figures
 
+
+def codes(run, rows, probe):
+    figures = vectors(run)
+    sequence = run.sequence
     output, powers = run.efficiency(held_step(sequence, (32, 0)))
     figures["eff_32_pct"] = output / powers["supply"] * 100
     figures["pout_32_mw"] = output * 1e3
@@ -317,7 +422,7 @@ def fullscale(run):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Figures of the whole-circuit testbenches")
-    parser.add_argument("bench", choices=("codes", "fullscale"))
+    parser.add_argument("bench", choices=("codes", "typ", "fullscale"))
     parser.add_argument("raw", help="ngspice raw file of the run")
     parser.add_argument("sequence", help="code sequence include file of the run")
     parser.add_argument("--array", default=str(ROOT / "spice" / "dacarray.sp"))
@@ -327,6 +432,8 @@ def main(arguments=None):
         run = Run(read_raw(options.raw), read_sequence(options.sequence), supply_voltage())
         if options.bench == "codes":
             figures = codes(run, read_rows(options.array), options.probe)
+        elif options.bench == "typ":
+            figures = vectors(run)
         else:
             figures = fullscale(run)
     except (MeasureError, OSError) as error:

@@ -214,39 +214,83 @@ def test_command_fails_without_supply_voltage(tmp_path, monkeypatch):
 # Load checks from a known array
 # ==============================================================================
 
-def synthetic_array(vdd=1.2, late_cell=None, lateness=-100e-12, claimed_cell=None, short_row=None):
-    """Every cell moves from I to Q at the second load and back at the third."""
+LOAD_SEQUENCE = [(63, 0), (0, 63), (-20, 17), (17, -20)]
+
+
+def synthetic_array(sequence=LOAD_SEQUENCE, vdd=1.2, late_cell=None, lateness=-100e-12, claimed_cell=None,
+                    short_row=None, missing_cell=None, extra_row=None, restless_row=None):
+    """Row clocks, strobes and gated enables of an array that loads as designed, with faults.
+
+    Each load falls 0.05 T into the quarter in which both clocks are high. A sign change stops
+    its axis clock for one period, and each changed enable moves 40 ps after the first fall of
+    its own clock after the load."""
     symbol = 8 * PERIOD
-    first = 1e-9
-    time = numpy.arange(0, first + 3 * symbol + 6 * PERIOD, 1e-12)
-    periods = numpy.arange(0, time[-1] / PERIOD + 1)
-    clock_i = [(n * PERIOD, n * PERIOD + PERIOD / 2) for n in periods]
-    clock_q = [(n * PERIOD + PERIOD / 4, n * PERIOD + 3 * PERIOD / 4) for n in periods]
+    quarters = {(False, False): 0.25, (True, False): 0.5, (True, True): 0.75, (False, True): 0.0}
+    held = [(0, 0)] + list(sequence)
+    loads = [(12.05 + 8 * n + quarters[(held[n][0] < 0, held[n][1] < 0)]) * PERIOD for n in range(len(sequence) + 1)]
+    time = numpy.arange(0, loads[-1] + 6 * PERIOD, 1e-12)
     waves = {"time": time, "v(rst_n)": vdd * numpy.clip((time - 0.2e-9) / 0.1e-9, 0, 1)}
-    waves["v(symclk)"] = vdd * square(time, [(first + n * symbol, first + n * symbol + symbol / 2) for n in range(4)])
-    loads = [first + n * symbol + 4.3 * PERIOD for n in range(4)]
+    waves["v(symclk)"] = vdd * square(time, [(load - 4.3 * PERIOD, load - 4.3 * PERIOD + symbol / 2) for load in loads])
+
+    def sign_at(axis, moment):
+        sign = False
+        for load, code in zip(loads, sequence):
+            if load <= moment:
+                sign = code["iq".index(axis)] < 0
+        return sign
+
+    periods = numpy.arange(0, time[-1] / PERIOD + 1)
+    starts = {"i": 0.0, "q": PERIOD / 4}
+    clocks = {}
+    for axis in ("i", "q"):
+        edges = []
+        for n in periods:
+            for negative in (False, True):
+                rise = n * PERIOD + starts[axis] + negative * PERIOD / 2
+                if negative == sign_at(axis, rise - PERIOD / 2):
+                    edges.append((rise, rise + PERIOD / 2))
+        clocks[axis] = sorted(edges)
+
     for row in range(rfdac_measure.ROWS):
         waves[f"v(xcore.xarray.ld_r{row})"] = vdd * square(time, [(load, load + 250e-12) for load in loads])
-        edges_i = [(start, stop if row != short_row or not loads[1] < start < loads[1] + PERIOD else start + 0.3 * PERIOD)
-                   for start, stop in clock_i]
-        waves[f"v(xcore.xarray.cki_r{row})"] = vdd * square(time, edges_i)
-        waves[f"v(xcore.xarray.ckq_r{row})"] = vdd * square(time, clock_q)
-    # I enable falls when CKI falls after the move's load, Q enable rises when CKQ falls
-    fall_i = numpy.ceil((loads[1] - PERIOD / 2) / PERIOD) * PERIOD + PERIOD / 2 + 40e-12
-    rise_q = numpy.ceil((loads[1] - 3 * PERIOD / 4) / PERIOD) * PERIOD + 3 * PERIOD / 4 + 40e-12
-    rise_i = numpy.ceil((loads[2] - PERIOD / 2) / PERIOD) * PERIOD + PERIOD / 2 + 40e-12
-    fall_q = numpy.ceil((loads[2] - 3 * PERIOD / 4) / PERIOD) * PERIOD + 3 * PERIOD / 4 + 40e-12
-    enable_i = square(time, [(-1.0, fall_i), (rise_i, 1.0)])
-    enable_q = square(time, [(rise_q, fall_q)])
+        for axis in ("i", "q"):
+            edges = list(clocks[axis])
+            if axis == "i" and row == short_row:
+                edges = [(start, start + 0.3 * PERIOD if loads[1] < start < loads[1] + PERIOD else stop)
+                         for start, stop in edges]
+            if axis == "i" and row == extra_row:
+                extra = loads[2] + 0.7 * PERIOD
+                edges.append((extra, extra + PERIOD / 2))
+            if axis == "q" and row == restless_row:
+                edges = [(n * PERIOD + starts["q"], n * PERIOD + starts["q"] + PERIOD / 2) for n in periods]
+            waves[f"v(xcore.xarray.ck{axis}_r{row})"] = vdd * square(time, edges)
+
+    def moves(axis, cell):
+        falls = numpy.array([stop for start, stop in clocks[axis]])
+        level, edges = False, []
+        for load, code in zip(loads, sequence):
+            wanted = rfdac_measure.enables(code)[axis][cell]
+            if wanted != level:
+                edges.append(falls[falls > load][0] + 40e-12)
+                level = wanted
+        return edges
+
+    def enable(edges):
+        pairs = list(zip(edges[0::2], edges[1::2] + [1.0]))
+        return vdd * square(time, pairs)
+
     for cell in range(rfdac_measure.CELLS):
-        waves[f"v(xcore.xarray.xslice{cell}.eni_gated)"] = vdd * enable_i
-        waves[f"v(xcore.xarray.xslice{cell}.enq_gated)"] = vdd * enable_q
-    if late_cell is not None:
-        late = rise_q + PERIOD / 2 + lateness
-        waves[f"v(xcore.xarray.xslice{late_cell}.enq_gated)"] = vdd * square(time, [(late, fall_q)])
+        for axis in ("i", "q"):
+            edges = moves(axis, cell)
+            if cell == missing_cell and axis == "q":
+                edges = edges[1:] if len(edges) > 1 else []
+            if cell == late_cell and axis == "q":
+                edges = [edges[0] + PERIOD / 2 + lateness] + edges[1:]
+            waves[f"v(xcore.xarray.xslice{cell}.en{axis}_gated)"] = enable(edges)
     if claimed_cell is not None:
         waves[f"v(xcore.xarray.xslice{claimed_cell}.eni_gated)"] = vdd * square(time, [(-1.0, 1.0)])
-    bottom = numpy.clip(waves["v(xcore.xarray.cki_r0)"] * enable_i + waves["v(xcore.xarray.ckq_r0)"] * enable_q, 0, vdd)
+    bottom = numpy.clip(waves["v(xcore.xarray.cki_r0)"] * waves["v(xcore.xarray.xslice31.eni_gated)"]
+                        + waves["v(xcore.xarray.ckq_r0)"] * waves["v(xcore.xarray.xslice31.enq_gated)"], 0, vdd * vdd) / vdd
     waves["v(xcore.xarray.xslice31.xcell.bottom)"] = bottom
     return waves
 
@@ -256,7 +300,7 @@ PROBE = "v(xcore.xarray.xslice31.xcell.bottom)"
 
 
 def array_figures(**faults):
-    run = rfdac_measure.Run(synthetic_array(**faults), [(63, 0), (0, 63), (63, 0)], 1.2)
+    run = rfdac_measure.Run(synthetic_array(**faults), LOAD_SEQUENCE, 1.2)
     return rfdac_measure.load_checks(run, ROWS_OF_CELLS, PROBE)
 
 
@@ -268,14 +312,39 @@ def test_clean_load():
     assert figures["double_claim_cells"] == 0
     assert figures["short_clock_pulses"] == 0
     assert figures["widest_pulse_ps"] == pytest.approx(PERIOD / 2 * 1e12, abs=2.0)
+    assert figures["load_deviations"] == 0
 
 
 def test_enable_settling_just_before_its_clock_rises():
-    assert array_figures(late_cell=5)["setup_margin_ps"] == pytest.approx(56.0, abs=1.0)
+    figures = array_figures(late_cell=5)
+    assert figures["setup_margin_ps"] == pytest.approx(56.0, abs=1.0)
+    assert figures["load_deviations"] == 0
 
 
 def test_enable_moving_while_its_clock_is_high():
-    assert array_figures(late_cell=5, lateness=0.0)["setup_margin_ps"] < 0
+    assert array_figures(late_cell=5, lateness=10e-12)["move_deviations"] == 1
+
+
+def test_enable_passed_a_period_late():
+    figures = array_figures(late_cell=40, lateness=PERIOD / 2 + 100e-12)
+    assert figures["move_deviations"] == 1
+    assert figures["load_deviations"] == 1
+
+
+def test_enable_that_never_moves():
+    figures = array_figures(missing_cell=62)
+    assert figures["move_deviations"] >= 1
+    assert figures["load_deviations"] >= 1
+
+
+def test_old_phase_pulse_after_a_sign_change():
+    figures = array_figures(extra_row=4)
+    assert figures["clock_deviations"] >= 1
+    assert figures["load_deviations"] >= 1
+
+
+def test_sign_change_without_its_rest():
+    assert array_figures(restless_row=1)["clock_deviations"] >= 1
 
 
 def test_cell_claimed_by_both_axes():

@@ -7,10 +7,11 @@ SHELL        := /bin/bash
 .DEFAULT_GOAL := help
 
 CELLS        := quaddiv symgen signsel spine celllatch pacell
-SEQUENCES    := codes fullscale
+SEQUENCES    := codes fullscale typ
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON       ?= python3
 CORNER       ?= tt
+JOBS         ?= 4
 
 NETLISTS     := $(CELLS:%=build/netlist/%.spice)
 COSIM        := $(SEQUENCES:%=build/cosim/%.vvp)
@@ -58,13 +59,23 @@ build/cosim/%.vvp: tb/alloc_cosim.sv rtl/alloc.sv tests/cases/%_sequence.svh
 	iverilog -g2012 -Wall -I tests/cases -DSEQUENCE='"$*_sequence.svh"' -o $@ tb/alloc_cosim.sv rtl/alloc.sv
 
 # ==============================================================================
-# Typical corner
+# Figures at the typical corner, over corners and on the extracted array
 # ==============================================================================
 
-.PHONY: typ
-typ: netlist cosim ## run the codes testbench at tt and print power and phase
-	signoff sim signoff/oveiq.toml codes --corner $(CORNER) --samples 0 --out build/typ
-	@$(PYTHON) scripts/typ_table.py build/typ/spec/codes/$(CORNER)/post.log
+.PHONY: typ corners pex
+typ: netlist cosim ## run (63,0), (0,63), (31,31) and (-20,17) at tt and print power and phase
+	signoff sim signoff/oveiq.toml typ --corner $(CORNER) --samples 0 --out build/typ
+	@$(PYTHON) scripts/tables.py typ build/typ/spec/typ/$(CORNER)
+
+corners: netlist cosim ## codes and fullscale at every corner, fullscale under mismatch (JOBS cores)
+	signoff sim signoff/oveiq.toml codes fullscale --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(JOBS) --out build/corners/process
+	signoff sim signoff/oveiq.toml fullscale --corner tt --samples 8 -j $(JOBS) --out build/corners/mismatch
+	@$(PYTHON) scripts/tables.py corners build/corners/process/spec build/corners/mismatch/spec
+
+pex: netlist cosim ## codes at tt on the schematic array and on the extracted one
+	signoff sim signoff/oveiq.toml codes --corner tt --samples 0 --schematic --out build/pex/schematic
+	signoff sim signoff/oveiq.toml codes --corner tt --samples 0 --out build/pex/extracted
+	@$(PYTHON) scripts/tables.py pex build/pex/schematic/spec/codes/tt build/pex/extracted/spec/codes/tt
 
 # ==============================================================================
 # Tests and sign-off
@@ -86,8 +97,8 @@ test: netlist cosim unit ## build everything, run signoff on each configuration,
 # Not built yet
 # ==============================================================================
 
-.PHONY: corners pex rtl model datasheet
-corners pex rtl model datasheet: ## not built yet (see signoff/pending)
+.PHONY: rtl model datasheet
+rtl model datasheet: ## not built yet (see signoff/pending)
 	@echo "error: make $@ is not built yet; signoff/pending lists it" >&2; exit 1
 
 .PHONY: clean

@@ -13,6 +13,7 @@ PYTHON       ?= python3
 CORNER       ?= tt
 
 NETLISTS     := $(CELLS:%=build/netlist/%.spice)
+MAGICRC      = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM        := $(SEQUENCES:%=build/cosim/%.vvp)
 
 export PDK   := ihp-sg13g2
@@ -56,6 +57,21 @@ cosim: $(COSIM) ## compile the allocator with each code sequence
 build/cosim/%.vvp: tb/alloc_cosim.sv rtl/alloc.sv tests/cases/%_sequence.svh
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -I tests/cases -DSEQUENCE='"$*_sequence.svh"' -o $@ tb/alloc_cosim.sv rtl/alloc.sv
+
+# ==============================================================================
+# Layout
+# ==============================================================================
+
+.PHONY: layout
+layout: build/layout/cellarray.gds ## draw the unit-cell array in Magic (build/layout)
+
+# Magic keeps generated cells of an earlier run, so every run starts in an empty folder.
+build/layout/cellarray.gds: layout/cellarray.tcl
+	@test -f "$(MAGICRC)" || { echo "error: no Magic setup at $(MAGICRC); check PDK_ROOT" >&2; exit 1; }
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellarray.tcl < /dev/null > cellarray.log 2>&1 \
+	  || { tail -5 cellarray.log >&2; echo "error: Magic failed on layout/cellarray.tcl (see $(@D)/cellarray.log)" >&2; exit 1; }
+	@test -s $@ -a -s $(@D)/cellarray.mag || { echo "error: Magic wrote no cellarray.gds or .mag" >&2; exit 1; }
 
 # ==============================================================================
 # Typical corner

@@ -471,10 +471,10 @@ proc draw_array {} {
         set x0 [expr {($column + 1) * $cell_w}]
         set y0 [expr {$row * $cell_h}]
         place pacell cell$k $x0 $y0
-        place $plate_via plate$k [expr {$x0 + $x_drv}] [expr {$y0 + $y_drive}]
-
         pin ENI$k m2 [expr {$x0 + $x_enable_i}] [expr {$y0 + $y_enable}]
         pin ENQ$k m2 [expr {$x0 + $x_enable_q}] [expr {$y0 + $y_enable}]
+
+        place $plate_via plate$k [expr {$x0 + $x_drv}] [expr {$y0 + $y_drive}]
     }
 
     # dummy capacitors at both row ends

@@ -10,6 +10,7 @@ CELLS        := quaddiv symgen signsel spine celllatch pacell
 SEQUENCES    := codes fullscale
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON       ?= python3
+PYTHON_EXE   ?= python3
 CORNER       ?= tt
 
 NETLISTS     := $(CELLS:%=build/netlist/%.spice)
@@ -72,6 +73,10 @@ build/layout/cellarray.gds: layout/cellarray.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellarray.tcl < /dev/null > cellarray.log 2>&1 \
 	  || { tail -5 cellarray.log >&2; echo "error: Magic failed on layout/cellarray.tcl (see $(@D)/cellarray.log)" >&2; exit 1; }
 	@test -s $@ -a -s $(@D)/cellarray.mag || { echo "error: Magic wrote no cellarray.gds or .mag" >&2; exit 1; }
+
+.PHONY: layout-png
+layout-png: build/layout/cellarray.gds ## render doc/cellarray_layout.png from the layout
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/cellarray_layout.png
 
 # ==============================================================================
 # Typical corner

@@ -1,15 +1,20 @@
 * ------------------------------------------------------------------------------
-* dacarray.sp : 63 unit cells, latches, spines and wire loads
+* dacarray.sp : latches, spines, wire loads and the drawn cell array
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
-* One slice: I and Q enable latches and the unit cell
+* One slice: I and Q enable latches of a unit cell
 * ==============================================================================
 
-.subckt dacslice ENI ENQ CKI CKQ LD TOP VDDPA VDDD VDDCK VSS
+.subckt dacslice ENI ENQ CKI CKQ LD GATED_I GATED_Q VDDCK VSS
 xlatch_i ENI LD CKI eni_gated VDDCK VSS celllatch
 xlatch_q ENQ LD CKQ enq_gated VDDCK VSS celllatch
-xcell eni_gated CKI enq_gated CKQ TOP VDDPA VDDD VSS pacell
+
+* Gated enables to the drawn cell: 20 um of Metal2, 2 ohm and 2 fF each
+rwire_i eni_gated GATED_I 2
+cwire_i eni_gated VSS 2f
+rwire_q enq_gated GATED_Q 2
+cwire_q enq_gated VSS 2f
 .ends dacslice
 
 * ==============================================================================
@@ -34,35 +39,11 @@ xcell eni_gated CKI enq_gated CKQ TOP VDDPA VDDD VSS pacell
 + CKI CKQ LD RFOUT VDDPA VDDD VDDCK VSS
 
 * Spines, driven from the array centre (row 3)
-xspine_i CKI cki_r3 VDDCK VSS spine
-xspine_q CKQ ckq_r3 VDDCK VSS spine
+xspine_i CKI cki VDDCK VSS spine
+xspine_q CKQ ckq VDDCK VSS spine
 xspine_ld LD ld_r3 VDDCK VSS spine
 
-* Spine trunks: 16 um of 2 um wide Metal3 between rows, 0.7 ohm and 2.4 fF a step
-rw_cki_32 cki_r3 cki_r2 0.7
-cw_cki_32 cki_r2 VSS 2.4f
-rw_cki_21 cki_r2 cki_r1 0.7
-cw_cki_21 cki_r1 VSS 2.4f
-rw_cki_10 cki_r1 cki_r0 0.7
-cw_cki_10 cki_r0 VSS 2.4f
-rw_cki_34 cki_r3 cki_r4 0.7
-cw_cki_34 cki_r4 VSS 2.4f
-rw_cki_45 cki_r4 cki_r5 0.7
-cw_cki_45 cki_r5 VSS 2.4f
-rw_cki_56 cki_r5 cki_r6 0.7
-cw_cki_56 cki_r6 VSS 2.4f
-rw_ckq_32 ckq_r3 ckq_r2 0.7
-cw_ckq_32 ckq_r2 VSS 2.4f
-rw_ckq_21 ckq_r2 ckq_r1 0.7
-cw_ckq_21 ckq_r1 VSS 2.4f
-rw_ckq_10 ckq_r1 ckq_r0 0.7
-cw_ckq_10 ckq_r0 VSS 2.4f
-rw_ckq_34 ckq_r3 ckq_r4 0.7
-cw_ckq_34 ckq_r4 VSS 2.4f
-rw_ckq_45 ckq_r4 ckq_r5 0.7
-cw_ckq_45 ckq_r5 VSS 2.4f
-rw_ckq_56 ckq_r5 ckq_r6 0.7
-cw_ckq_56 ckq_r6 VSS 2.4f
+* LD trunk: 16 um of 2 um wide Metal3 between rows, 0.7 ohm and 2.4 fF a step
 rw_ld_32 ld_r3 ld_r2 0.7
 cw_ld_32 ld_r2 VSS 2.4f
 rw_ld_21 ld_r2 ld_r1 0.7
@@ -76,21 +57,7 @@ cw_ld_45 ld_r5 VSS 2.4f
 rw_ld_56 ld_r5 ld_r6 0.7
 cw_ld_56 ld_r6 VSS 2.4f
 
-* Row branches: 126 um of Metal3 across nine 14 um cells at 0.15 fF/um, 19 fF each
-cw_cki_row0 cki_r0 VSS 19f
-cw_cki_row1 cki_r1 VSS 19f
-cw_cki_row2 cki_r2 VSS 19f
-cw_cki_row3 cki_r3 VSS 19f
-cw_cki_row4 cki_r4 VSS 19f
-cw_cki_row5 cki_r5 VSS 19f
-cw_cki_row6 cki_r6 VSS 19f
-cw_ckq_row0 ckq_r0 VSS 19f
-cw_ckq_row1 ckq_r1 VSS 19f
-cw_ckq_row2 ckq_r2 VSS 19f
-cw_ckq_row3 ckq_r3 VSS 19f
-cw_ckq_row4 ckq_r4 VSS 19f
-cw_ckq_row5 ckq_r5 VSS 19f
-cw_ckq_row6 ckq_r6 VSS 19f
+* LD row branches: 126 um of Metal3 across nine 14 um cells at 0.15 fF/um, 19 fF each
 cw_ld_row0 ld_r0 VSS 19f
 cw_ld_row1 ld_r1 VSS 19f
 cw_ld_row2 ld_r2 VSS 19f
@@ -98,6 +65,38 @@ cw_ld_row3 ld_r3 VSS 19f
 cw_ld_row4 ld_r4 VSS 19f
 cw_ld_row5 ld_r5 VSS 19f
 cw_ld_row6 ld_r6 VSS 19f
+
+* Latch clocks: the drawn trees in cellarray reach every row, and the latches
+* of a row hang on their own branch, tapped off the tree and sized like an LD
+* branch (0.7 ohm tap, 19 fF)
+rtap_cki_r0 cki cki_r0 0.7
+ctap_cki_r0 cki_r0 VSS 19f
+rtap_cki_r1 cki cki_r1 0.7
+ctap_cki_r1 cki_r1 VSS 19f
+rtap_cki_r2 cki cki_r2 0.7
+ctap_cki_r2 cki_r2 VSS 19f
+rtap_cki_r3 cki cki_r3 0.7
+ctap_cki_r3 cki_r3 VSS 19f
+rtap_cki_r4 cki cki_r4 0.7
+ctap_cki_r4 cki_r4 VSS 19f
+rtap_cki_r5 cki cki_r5 0.7
+ctap_cki_r5 cki_r5 VSS 19f
+rtap_cki_r6 cki cki_r6 0.7
+ctap_cki_r6 cki_r6 VSS 19f
+rtap_ckq_r0 ckq ckq_r0 0.7
+ctap_ckq_r0 ckq_r0 VSS 19f
+rtap_ckq_r1 ckq ckq_r1 0.7
+ctap_ckq_r1 ckq_r1 VSS 19f
+rtap_ckq_r2 ckq ckq_r2 0.7
+ctap_ckq_r2 ckq_r2 VSS 19f
+rtap_ckq_r3 ckq ckq_r3 0.7
+ctap_ckq_r3 ckq_r3 VSS 19f
+rtap_ckq_r4 ckq ckq_r4 0.7
+ctap_ckq_r4 ckq_r4 VSS 19f
+rtap_ckq_r5 ckq ckq_r5 0.7
+ctap_ckq_r5 ckq_r5 VSS 19f
+rtap_ckq_r6 ckq ckq_r6 0.7
+ctap_ckq_r6 ckq_r6 VSS 19f
 
 * Enable wires from the logic edge: 100 um of Metal2 on average, 15 fF each
 cw_eni0 ENI0 VSS 15f
@@ -227,90 +226,94 @@ cw_enq60 ENQ60 VSS 15f
 cw_enq61 ENQ61 VSS 15f
 cw_enq62 ENQ62 VSS 15f
 
-* Top-plate bus on TopMetal1 with the plates' own fringe, 100 fF
-cw_rfout RFOUT VSS 100f
+* ==============================================================================
+* Drawn unit cells, dummies, CKI and CKQ trees and RFOUT bus
+* ==============================================================================
 
-* Unit cells; logical cell k at (row, column), spread about the centre so that
-* a linear gradient cancels in every thermometer code
-xslice0 ENI0 ENQ0 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 4
-xslice1 ENI1 ENQ1 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 4
-xslice2 ENI2 ENQ2 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 4
-xslice3 ENI3 ENQ3 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 4
-xslice4 ENI4 ENQ4 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 4
-xslice5 ENI5 ENQ5 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 4
-xslice6 ENI6 ENQ6 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 4
-xslice7 ENI7 ENQ7 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 3
-xslice8 ENI8 ENQ8 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 3
-xslice9 ENI9 ENQ9 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 3
-xslice10 ENI10 ENQ10 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 3
-xslice11 ENI11 ENQ11 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 3
-xslice12 ENI12 ENQ12 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 3
-xslice13 ENI13 ENQ13 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 3
-xslice14 ENI14 ENQ14 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 5
-xslice15 ENI15 ENQ15 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 5
-xslice16 ENI16 ENQ16 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 5
-xslice17 ENI17 ENQ17 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 5
-xslice18 ENI18 ENQ18 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 5
-xslice19 ENI19 ENQ19 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 5
-xslice20 ENI20 ENQ20 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 5
-xslice21 ENI21 ENQ21 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 2
-xslice22 ENI22 ENQ22 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 2
-xslice23 ENI23 ENQ23 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 2
-xslice24 ENI24 ENQ24 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 2
-xslice25 ENI25 ENQ25 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 2
-xslice26 ENI26 ENQ26 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 2
-xslice27 ENI27 ENQ27 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 2
-xslice28 ENI28 ENQ28 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 6
-xslice29 ENI29 ENQ29 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 6
-xslice30 ENI30 ENQ30 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 6
-xslice31 ENI31 ENQ31 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 6
-xslice32 ENI32 ENQ32 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 6
-xslice33 ENI33 ENQ33 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 6
-xslice34 ENI34 ENQ34 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 6
-xslice35 ENI35 ENQ35 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 1
-xslice36 ENI36 ENQ36 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 1
-xslice37 ENI37 ENQ37 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 1
-xslice38 ENI38 ENQ38 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 1
-xslice39 ENI39 ENQ39 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 1
-xslice40 ENI40 ENQ40 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 1
-xslice41 ENI41 ENQ41 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 1
-xslice42 ENI42 ENQ42 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 7
-xslice43 ENI43 ENQ43 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 7
-xslice44 ENI44 ENQ44 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 7
-xslice45 ENI45 ENQ45 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 7
-xslice46 ENI46 ENQ46 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 7
-xslice47 ENI47 ENQ47 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 7
-xslice48 ENI48 ENQ48 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 7
-xslice49 ENI49 ENQ49 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 0
-xslice50 ENI50 ENQ50 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 0
-xslice51 ENI51 ENQ51 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 0
-xslice52 ENI52 ENQ52 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 0
-xslice53 ENI53 ENQ53 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 0
-xslice54 ENI54 ENQ54 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 0
-xslice55 ENI55 ENQ55 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 0
-xslice56 ENI56 ENQ56 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 8
-xslice57 ENI57 ENQ57 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 8
-xslice58 ENI58 ENQ58 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 8
-xslice59 ENI59 ENQ59 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 8
-xslice60 ENI60 ENQ60 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 8
-xslice61 ENI61 ENQ61 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 8
-xslice62 ENI62 ENQ62 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 8
+xcells
++ gated_i0 gated_i1 gated_i2 gated_i3 gated_i4 gated_i5 gated_i6 gated_i7 gated_i8
++ gated_i9 gated_i10 gated_i11 gated_i12 gated_i13 gated_i14 gated_i15 gated_i16 gated_i17
++ gated_i18 gated_i19 gated_i20 gated_i21 gated_i22 gated_i23 gated_i24 gated_i25 gated_i26
++ gated_i27 gated_i28 gated_i29 gated_i30 gated_i31 gated_i32 gated_i33 gated_i34 gated_i35
++ gated_i36 gated_i37 gated_i38 gated_i39 gated_i40 gated_i41 gated_i42 gated_i43 gated_i44
++ gated_i45 gated_i46 gated_i47 gated_i48 gated_i49 gated_i50 gated_i51 gated_i52 gated_i53
++ gated_i54 gated_i55 gated_i56 gated_i57 gated_i58 gated_i59 gated_i60 gated_i61 gated_i62
++ gated_q0 gated_q1 gated_q2 gated_q3 gated_q4 gated_q5 gated_q6 gated_q7 gated_q8
++ gated_q9 gated_q10 gated_q11 gated_q12 gated_q13 gated_q14 gated_q15 gated_q16 gated_q17
++ gated_q18 gated_q19 gated_q20 gated_q21 gated_q22 gated_q23 gated_q24 gated_q25 gated_q26
++ gated_q27 gated_q28 gated_q29 gated_q30 gated_q31 gated_q32 gated_q33 gated_q34 gated_q35
++ gated_q36 gated_q37 gated_q38 gated_q39 gated_q40 gated_q41 gated_q42 gated_q43 gated_q44
++ gated_q45 gated_q46 gated_q47 gated_q48 gated_q49 gated_q50 gated_q51 gated_q52 gated_q53
++ gated_q54 gated_q55 gated_q56 gated_q57 gated_q58 gated_q59 gated_q60 gated_q61 gated_q62
++ cki ckq RFOUT VDDPA VDDD VSS cellarray
 
-* Dummy unit capacitors at both ends of each row, plates grounded, so that every
-* active capacitor sees the same neighbours
-xdummy_w0 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_e0 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_w1 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_e1 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_w2 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_e2 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_w3 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_e3 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_w4 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_e4 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_w5 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_e5 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_w6 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
-xdummy_e6 VSS VSS cap_cmim w=6.45e-6 l=6.45e-6 m=1
+* ==============================================================================
+* Latches; logical cell k at (row, column), spread about the centre so that a
+* linear gradient cancels in every thermometer code
+* ==============================================================================
+
+xslice0 ENI0 ENQ0 cki_r3 ckq_r3 ld_r3 gated_i0 gated_q0 VDDCK VSS dacslice ; row 3 column 4
+xslice1 ENI1 ENQ1 cki_r2 ckq_r2 ld_r2 gated_i1 gated_q1 VDDCK VSS dacslice ; row 2 column 4
+xslice2 ENI2 ENQ2 cki_r4 ckq_r4 ld_r4 gated_i2 gated_q2 VDDCK VSS dacslice ; row 4 column 4
+xslice3 ENI3 ENQ3 cki_r1 ckq_r1 ld_r1 gated_i3 gated_q3 VDDCK VSS dacslice ; row 1 column 4
+xslice4 ENI4 ENQ4 cki_r5 ckq_r5 ld_r5 gated_i4 gated_q4 VDDCK VSS dacslice ; row 5 column 4
+xslice5 ENI5 ENQ5 cki_r0 ckq_r0 ld_r0 gated_i5 gated_q5 VDDCK VSS dacslice ; row 0 column 4
+xslice6 ENI6 ENQ6 cki_r6 ckq_r6 ld_r6 gated_i6 gated_q6 VDDCK VSS dacslice ; row 6 column 4
+xslice7 ENI7 ENQ7 cki_r3 ckq_r3 ld_r3 gated_i7 gated_q7 VDDCK VSS dacslice ; row 3 column 3
+xslice8 ENI8 ENQ8 cki_r2 ckq_r2 ld_r2 gated_i8 gated_q8 VDDCK VSS dacslice ; row 2 column 3
+xslice9 ENI9 ENQ9 cki_r4 ckq_r4 ld_r4 gated_i9 gated_q9 VDDCK VSS dacslice ; row 4 column 3
+xslice10 ENI10 ENQ10 cki_r1 ckq_r1 ld_r1 gated_i10 gated_q10 VDDCK VSS dacslice ; row 1 column 3
+xslice11 ENI11 ENQ11 cki_r5 ckq_r5 ld_r5 gated_i11 gated_q11 VDDCK VSS dacslice ; row 5 column 3
+xslice12 ENI12 ENQ12 cki_r0 ckq_r0 ld_r0 gated_i12 gated_q12 VDDCK VSS dacslice ; row 0 column 3
+xslice13 ENI13 ENQ13 cki_r6 ckq_r6 ld_r6 gated_i13 gated_q13 VDDCK VSS dacslice ; row 6 column 3
+xslice14 ENI14 ENQ14 cki_r3 ckq_r3 ld_r3 gated_i14 gated_q14 VDDCK VSS dacslice ; row 3 column 5
+xslice15 ENI15 ENQ15 cki_r2 ckq_r2 ld_r2 gated_i15 gated_q15 VDDCK VSS dacslice ; row 2 column 5
+xslice16 ENI16 ENQ16 cki_r4 ckq_r4 ld_r4 gated_i16 gated_q16 VDDCK VSS dacslice ; row 4 column 5
+xslice17 ENI17 ENQ17 cki_r1 ckq_r1 ld_r1 gated_i17 gated_q17 VDDCK VSS dacslice ; row 1 column 5
+xslice18 ENI18 ENQ18 cki_r5 ckq_r5 ld_r5 gated_i18 gated_q18 VDDCK VSS dacslice ; row 5 column 5
+xslice19 ENI19 ENQ19 cki_r0 ckq_r0 ld_r0 gated_i19 gated_q19 VDDCK VSS dacslice ; row 0 column 5
+xslice20 ENI20 ENQ20 cki_r6 ckq_r6 ld_r6 gated_i20 gated_q20 VDDCK VSS dacslice ; row 6 column 5
+xslice21 ENI21 ENQ21 cki_r3 ckq_r3 ld_r3 gated_i21 gated_q21 VDDCK VSS dacslice ; row 3 column 2
+xslice22 ENI22 ENQ22 cki_r2 ckq_r2 ld_r2 gated_i22 gated_q22 VDDCK VSS dacslice ; row 2 column 2
+xslice23 ENI23 ENQ23 cki_r4 ckq_r4 ld_r4 gated_i23 gated_q23 VDDCK VSS dacslice ; row 4 column 2
+xslice24 ENI24 ENQ24 cki_r1 ckq_r1 ld_r1 gated_i24 gated_q24 VDDCK VSS dacslice ; row 1 column 2
+xslice25 ENI25 ENQ25 cki_r5 ckq_r5 ld_r5 gated_i25 gated_q25 VDDCK VSS dacslice ; row 5 column 2
+xslice26 ENI26 ENQ26 cki_r0 ckq_r0 ld_r0 gated_i26 gated_q26 VDDCK VSS dacslice ; row 0 column 2
+xslice27 ENI27 ENQ27 cki_r6 ckq_r6 ld_r6 gated_i27 gated_q27 VDDCK VSS dacslice ; row 6 column 2
+xslice28 ENI28 ENQ28 cki_r3 ckq_r3 ld_r3 gated_i28 gated_q28 VDDCK VSS dacslice ; row 3 column 6
+xslice29 ENI29 ENQ29 cki_r2 ckq_r2 ld_r2 gated_i29 gated_q29 VDDCK VSS dacslice ; row 2 column 6
+xslice30 ENI30 ENQ30 cki_r4 ckq_r4 ld_r4 gated_i30 gated_q30 VDDCK VSS dacslice ; row 4 column 6
+xslice31 ENI31 ENQ31 cki_r1 ckq_r1 ld_r1 gated_i31 gated_q31 VDDCK VSS dacslice ; row 1 column 6
+xslice32 ENI32 ENQ32 cki_r5 ckq_r5 ld_r5 gated_i32 gated_q32 VDDCK VSS dacslice ; row 5 column 6
+xslice33 ENI33 ENQ33 cki_r0 ckq_r0 ld_r0 gated_i33 gated_q33 VDDCK VSS dacslice ; row 0 column 6
+xslice34 ENI34 ENQ34 cki_r6 ckq_r6 ld_r6 gated_i34 gated_q34 VDDCK VSS dacslice ; row 6 column 6
+xslice35 ENI35 ENQ35 cki_r3 ckq_r3 ld_r3 gated_i35 gated_q35 VDDCK VSS dacslice ; row 3 column 1
+xslice36 ENI36 ENQ36 cki_r2 ckq_r2 ld_r2 gated_i36 gated_q36 VDDCK VSS dacslice ; row 2 column 1
+xslice37 ENI37 ENQ37 cki_r4 ckq_r4 ld_r4 gated_i37 gated_q37 VDDCK VSS dacslice ; row 4 column 1
+xslice38 ENI38 ENQ38 cki_r1 ckq_r1 ld_r1 gated_i38 gated_q38 VDDCK VSS dacslice ; row 1 column 1
+xslice39 ENI39 ENQ39 cki_r5 ckq_r5 ld_r5 gated_i39 gated_q39 VDDCK VSS dacslice ; row 5 column 1
+xslice40 ENI40 ENQ40 cki_r0 ckq_r0 ld_r0 gated_i40 gated_q40 VDDCK VSS dacslice ; row 0 column 1
+xslice41 ENI41 ENQ41 cki_r6 ckq_r6 ld_r6 gated_i41 gated_q41 VDDCK VSS dacslice ; row 6 column 1
+xslice42 ENI42 ENQ42 cki_r3 ckq_r3 ld_r3 gated_i42 gated_q42 VDDCK VSS dacslice ; row 3 column 7
+xslice43 ENI43 ENQ43 cki_r2 ckq_r2 ld_r2 gated_i43 gated_q43 VDDCK VSS dacslice ; row 2 column 7
+xslice44 ENI44 ENQ44 cki_r4 ckq_r4 ld_r4 gated_i44 gated_q44 VDDCK VSS dacslice ; row 4 column 7
+xslice45 ENI45 ENQ45 cki_r1 ckq_r1 ld_r1 gated_i45 gated_q45 VDDCK VSS dacslice ; row 1 column 7
+xslice46 ENI46 ENQ46 cki_r5 ckq_r5 ld_r5 gated_i46 gated_q46 VDDCK VSS dacslice ; row 5 column 7
+xslice47 ENI47 ENQ47 cki_r0 ckq_r0 ld_r0 gated_i47 gated_q47 VDDCK VSS dacslice ; row 0 column 7
+xslice48 ENI48 ENQ48 cki_r6 ckq_r6 ld_r6 gated_i48 gated_q48 VDDCK VSS dacslice ; row 6 column 7
+xslice49 ENI49 ENQ49 cki_r3 ckq_r3 ld_r3 gated_i49 gated_q49 VDDCK VSS dacslice ; row 3 column 0
+xslice50 ENI50 ENQ50 cki_r2 ckq_r2 ld_r2 gated_i50 gated_q50 VDDCK VSS dacslice ; row 2 column 0
+xslice51 ENI51 ENQ51 cki_r4 ckq_r4 ld_r4 gated_i51 gated_q51 VDDCK VSS dacslice ; row 4 column 0
+xslice52 ENI52 ENQ52 cki_r1 ckq_r1 ld_r1 gated_i52 gated_q52 VDDCK VSS dacslice ; row 1 column 0
+xslice53 ENI53 ENQ53 cki_r5 ckq_r5 ld_r5 gated_i53 gated_q53 VDDCK VSS dacslice ; row 5 column 0
+xslice54 ENI54 ENQ54 cki_r0 ckq_r0 ld_r0 gated_i54 gated_q54 VDDCK VSS dacslice ; row 0 column 0
+xslice55 ENI55 ENQ55 cki_r6 ckq_r6 ld_r6 gated_i55 gated_q55 VDDCK VSS dacslice ; row 6 column 0
+xslice56 ENI56 ENQ56 cki_r3 ckq_r3 ld_r3 gated_i56 gated_q56 VDDCK VSS dacslice ; row 3 column 8
+xslice57 ENI57 ENQ57 cki_r2 ckq_r2 ld_r2 gated_i57 gated_q57 VDDCK VSS dacslice ; row 2 column 8
+xslice58 ENI58 ENQ58 cki_r4 ckq_r4 ld_r4 gated_i58 gated_q58 VDDCK VSS dacslice ; row 4 column 8
+xslice59 ENI59 ENQ59 cki_r1 ckq_r1 ld_r1 gated_i59 gated_q59 VDDCK VSS dacslice ; row 1 column 8
+xslice60 ENI60 ENQ60 cki_r5 ckq_r5 ld_r5 gated_i60 gated_q60 VDDCK VSS dacslice ; row 5 column 8
+xslice61 ENI61 ENQ61 cki_r0 ckq_r0 ld_r0 gated_i61 gated_q61 VDDCK VSS dacslice ; row 0 column 8
+xslice62 ENI62 ENQ62 cki_r6 ckq_r6 ld_r6 gated_i62 gated_q62 VDDCK VSS dacslice ; row 6 column 8
 
 .ends dacarray

@@ -39,8 +39,8 @@ cwire_q enq_gated VSS 2f
 + CKI CKQ LD RFOUT VDDPA VDDD VDDCK VSS
 
 * Spines, driven from the array centre (row 3)
-xspine_i CKI cki VDDCK VSS spine
-xspine_q CKQ ckq VDDCK VSS spine
+xspine_i CKI cki_tree VDDCK VSS spine
+xspine_q CKQ ckq_tree VDDCK VSS spine
 xspine_ld LD ld_r3 VDDCK VSS spine
 
 * LD trunk: 16 um of 2 um wide Metal3 between rows, 0.7 ohm and 2.4 fF a step
@@ -69,33 +69,33 @@ cw_ld_row6 ld_r6 VSS 19f
 * Latch clocks: the drawn trees in cellarray reach every row, and the latches
 * of a row hang on their own branch, tapped off the tree and sized like an LD
 * branch (0.7 ohm tap, 19 fF)
-rtap_cki_r0 cki cki_r0 0.7
+rtap_cki_r0 cki_tree cki_r0 0.7
 ctap_cki_r0 cki_r0 VSS 19f
-rtap_cki_r1 cki cki_r1 0.7
+rtap_cki_r1 cki_tree cki_r1 0.7
 ctap_cki_r1 cki_r1 VSS 19f
-rtap_cki_r2 cki cki_r2 0.7
+rtap_cki_r2 cki_tree cki_r2 0.7
 ctap_cki_r2 cki_r2 VSS 19f
-rtap_cki_r3 cki cki_r3 0.7
+rtap_cki_r3 cki_tree cki_r3 0.7
 ctap_cki_r3 cki_r3 VSS 19f
-rtap_cki_r4 cki cki_r4 0.7
+rtap_cki_r4 cki_tree cki_r4 0.7
 ctap_cki_r4 cki_r4 VSS 19f
-rtap_cki_r5 cki cki_r5 0.7
+rtap_cki_r5 cki_tree cki_r5 0.7
 ctap_cki_r5 cki_r5 VSS 19f
-rtap_cki_r6 cki cki_r6 0.7
+rtap_cki_r6 cki_tree cki_r6 0.7
 ctap_cki_r6 cki_r6 VSS 19f
-rtap_ckq_r0 ckq ckq_r0 0.7
+rtap_ckq_r0 ckq_tree ckq_r0 0.7
 ctap_ckq_r0 ckq_r0 VSS 19f
-rtap_ckq_r1 ckq ckq_r1 0.7
+rtap_ckq_r1 ckq_tree ckq_r1 0.7
 ctap_ckq_r1 ckq_r1 VSS 19f
-rtap_ckq_r2 ckq ckq_r2 0.7
+rtap_ckq_r2 ckq_tree ckq_r2 0.7
 ctap_ckq_r2 ckq_r2 VSS 19f
-rtap_ckq_r3 ckq ckq_r3 0.7
+rtap_ckq_r3 ckq_tree ckq_r3 0.7
 ctap_ckq_r3 ckq_r3 VSS 19f
-rtap_ckq_r4 ckq ckq_r4 0.7
+rtap_ckq_r4 ckq_tree ckq_r4 0.7
 ctap_ckq_r4 ckq_r4 VSS 19f
-rtap_ckq_r5 ckq ckq_r5 0.7
+rtap_ckq_r5 ckq_tree ckq_r5 0.7
 ctap_ckq_r5 ckq_r5 VSS 19f
-rtap_ckq_r6 ckq ckq_r6 0.7
+rtap_ckq_r6 ckq_tree ckq_r6 0.7
 ctap_ckq_r6 ckq_r6 VSS 19f
 
 * Enable wires from the logic edge: 100 um of Metal2 on average, 15 fF each
@@ -245,7 +245,7 @@ xcells
 + gated_q36 gated_q37 gated_q38 gated_q39 gated_q40 gated_q41 gated_q42 gated_q43 gated_q44
 + gated_q45 gated_q46 gated_q47 gated_q48 gated_q49 gated_q50 gated_q51 gated_q52 gated_q53
 + gated_q54 gated_q55 gated_q56 gated_q57 gated_q58 gated_q59 gated_q60 gated_q61 gated_q62
-+ cki ckq RFOUT VDDPA VDDD VSS cellarray
++ cki_tree ckq_tree RFOUT VDDPA VDDD VSS cellarray
 
 * ==============================================================================
 * Latches; logical cell k at (row, column), spread about the centre so that a

@@ -6,18 +6,18 @@
 # Devices of pacell (w per finger, um)
 # ==============================================================================
 
-# name        model          w      nf   gate contacts
+# name        model          w      nf   contacts  gates
 set devices {
-  nand_i_n    sg13_lv_nmos   0.60   2    top
-  nand_q_n    sg13_lv_nmos   0.60   2    top
-  nand_i_p    sg13_lv_pmos   0.60   2    bottom
-  nand_q_p    sg13_lv_pmos   0.60   2    bottom
-  ao_n        sg13_lv_nmos   1.00   4    top
-  ao_p        sg13_lv_pmos   0.80   4    bottom
-  inv_n       sg13_lv_nmos   1.10   3    top
-  inv_p       sg13_lv_pmos   1.06   5    bottom
-  drv_n       sg13_lv_nmos   1.30   10   top
-  drv_p       sg13_lv_pmos   1.40   15   bottom
+  nand_i_n    sg13_lv_nmos   0.60   2    top       split
+  nand_q_n    sg13_lv_nmos   0.60   2    top       split
+  nand_i_p    sg13_lv_pmos   0.60   2    bottom    split
+  nand_q_p    sg13_lv_pmos   0.60   2    bottom    split
+  ao_n        sg13_lv_nmos   1.00   4    top       split
+  ao_p        sg13_lv_pmos   0.80   4    bottom    split
+  inv_n       sg13_lv_nmos   1.10   3    top       joined
+  inv_p       sg13_lv_pmos   1.06   5    bottom    joined
+  drv_n       sg13_lv_nmos   1.30   10   top       joined
+  drv_p       sg13_lv_pmos   1.40   15   bottom    joined
 }
 set cap_side 6.45
 
@@ -75,6 +75,7 @@ set x_clock_q  8.5
 set x_enable_i 1.1
 set x_enable_q 7.9
 set y_enable   1.1
+set x_ao_entry 8.5
 
 # ==============================================================================
 # Helpers
@@ -119,7 +120,7 @@ proc place {cell name x y} {
 proc device_field {name field} {
     global devices
     set index [lsearch -exact $devices $name]
-    return [lindex $devices [expr {$index + [lsearch {name model w nf contacts} $field]}]]
+    return [lindex $devices [expr {$index + [lsearch {name model w nf contacts gates} $field]}]]
 }
 
 # stripe k and gate j of a device placed at x
@@ -145,7 +146,7 @@ proc mos {name x y_gate} {
     set w     [device_field $name w]
     set nf    [device_field $name nf]
     set top   [expr {[device_field $name contacts] eq "top"}]
-    set joined [expr {$nf > 1 && [lsearch {inv_n inv_p drv_n drv_p} $name] >= 0}]
+    set joined [expr {$nf > 1 && [device_field $name gates] eq "joined"}]
     set cell [generated $model w $w l 0.13 nf $nf guard 0 \
                   topc $top botc [expr {1 - $top}] conn_gates $joined \
                   viasrc 0 viadrn 0 viagate 0]
@@ -341,10 +342,10 @@ proc draw_pacell {} {
     vwire m2 $x_ao $y_n [expr {$y_ao + 0.1}] 0.2
     foreach k {1 3} {via1 [stripe ao_p $x_ao $k] $y_pa}
     hwire m2 $y_pa [expr {[stripe ao_p $x_ao 1] - 0.1}] [expr {[stripe ao_p $x_ao 3] + 0.1}] 0.3
-    hwire m2 $y_ao $x_ao $x_clock_q 0.2
-    vwire m2 $x_clock_q [expr {$y_gate_p - 0.15}] [expr {$y_ao + 0.1}] 0.2
-    via1 $x_clock_q $y_gate_p
-    hwire m1 $y_gate_p [expr {$x_clock_q - 0.13}] [gate inv_p $x_inv 0] 0.16
+    hwire m2 $y_ao $x_ao $x_ao_entry 0.2
+    vwire m2 $x_ao_entry [expr {$y_gate_p - 0.15}] [expr {$y_ao + 0.1}] 0.2
+    via1 $x_ao_entry $y_gate_p
+    hwire m1 $y_gate_p [expr {$x_ao_entry - 0.13}] [gate inv_p $x_inv 0] 0.16
 
     # inputs ENI and CKI
     set g [gate nand_i_n $x_nand_i 0]
@@ -391,8 +392,10 @@ proc draw_pacell {} {
     foreach x [list [expr {$x_drv - 1.0}] [expr {$x_drv + 1.0}] $x_inv] {
         vwire m1 $x [expr {$y_gate_drv_n - 0.08}] [expr {$y_gate_drv_p + 0.08}] 0.26
     }
-    hwire m1 $y_gate_drv_n [gate drv_n $x_drv 9] [expr {$x_inv + 0.13}] 0.16
-    hwire m1 $y_gate_drv_p [gate drv_p $x_drv 14] [expr {$x_inv + 0.13}] 0.16
+    set last [expr {[device_field drv_n nf] - 1}]
+    hwire m1 $y_gate_drv_n [gate drv_n $x_drv $last] [expr {$x_inv + 0.13}] 0.16
+    set last [expr {[device_field drv_p nf] - 1}]
+    hwire m1 $y_gate_drv_p [gate drv_p $x_drv $last] [expr {$x_inv + 0.13}] 0.16
 
     # driver sources to the rails
     set nf [device_field drv_n nf]
@@ -413,8 +416,9 @@ proc draw_pacell {} {
     set nf [device_field drv_p nf]
     for {set k 1} {$k <= $nf} {incr k 2} {via1 [stripe drv_p $x_drv $k] $y_pd}
     hwire m2 $y_pd [expr {[stripe drv_p $x_drv 1] - 0.1}] [expr {[stripe drv_p $x_drv $nf] + 0.1}] 0.3
-    foreach k {1 5 9} {
-        vwire m2 [stripe drv_n $x_drv $k] $y_n $y_pd 0.2
+    set nf [device_field drv_n nf]
+    foreach x [list [stripe drv_n $x_drv 1] $x_drv [stripe drv_n $x_drv [expr {$nf - 1}]]] {
+        vwire m2 $x $y_n $y_pd 0.2
     }
 
     save pacell
@@ -483,7 +487,8 @@ proc draw_array {} {
         place padummy dummy_e$row [expr {($columns + 1) * $cell_w}] [expr {$row * $cell_h}]
     }
 
-    # clock row branches on Metal3, one length for I and Q
+    # clock row branches on Metal3, one length for I and Q; the row taps are
+    # labels only, because each is the same net as CKI or CKQ
     set x_west [expr {$cell_w + 0.2}]
     set x_east [expr {($columns + 1) * $cell_w - 0.2}]
     for {set row 0} {$row < $rows} {incr row} {
@@ -504,8 +509,8 @@ proc draw_array {} {
         via3 [expr {$x_centre + $x_trunk_q}] [expr {$row * $cell_h + $y_low}]
     }
     set y_middle [expr {($rows / 2) * $cell_h}]
-    pin CKI m4 [expr {$x_centre + $x_trunk_i}] [expr {$y_middle + $y_clock}]
-    pin CKQ m4 [expr {$x_centre + $x_trunk_q}] [expr {$y_middle + $y_low}]
+    pin CKI m4 [expr {$x_centre + $x_trunk_i}] [expr {$y_middle + $y_clock + 0.6}]
+    pin CKQ m4 [expr {$x_centre + $x_trunk_q}] [expr {$y_middle + $y_low + 0.6}]
 
     # RFOUT: TopMetal1 across each row of top plates and one spine in the centre
     set pad [expr {$cap_side / 2.0 - 0.2}]
@@ -518,8 +523,8 @@ proc draw_array {} {
     vwire m6 $x_spine [expr {$cell_h / 2.0 - $pad}] [expr {$top + $cell_h / 2.0 + $pad}] 3.0
     pin RFOUT m6 $x_spine [expr {$y_middle + $cell_h / 2.0}]
 
-    # supply labels on the west straps
-    set y_label [expr {$y_middle + $cell_h / 2.0}]
+    # supply labels on the west straps, clear of their vias
+    set y_label [expr {$y_middle + 5.0}]
     pin VSS m4 [lindex $strap_vss 0] $y_label
     pin VDDD m4 $strap_vddd $y_label
     pin VDDPA m4 $strap_vddpa $y_label
@@ -533,6 +538,7 @@ proc draw_array {} {
 
 if {[catch {
     draw_pacell
+    cellname delete "(UNNAMED)"
     draw_dummy
     draw_array
     load cellarray

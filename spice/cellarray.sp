@@ -3,7 +3,10 @@
 * ------------------------------------------------------------------------------
 
 * The drawn CKI and CKQ trees and the RFOUT bus are single nets here; their
-* load comes from the extraction of layout/cellarray.tcl.
+* load comes from the extraction of layout/cellarray.tcl. The row taps CKI_R0 to
+* CKI_R6 and CKQ_R0 to CKQ_R6 are labelled on the drawn branches but are not
+* ports, because the extraction holds capacitance only, so each tap is the same
+* net as CKI or CKQ and LVS refuses two ports on one net.
 
 .subckt cellarray
 + ENI0 ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENI7 ENI8

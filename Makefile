@@ -10,10 +10,12 @@ CELLS        := quaddiv symgen signsel spine celllatch pacell
 SEQUENCES    := codes fullscale typ
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON       ?= python3
+PYTHON_EXE   ?= python3
 CORNER       ?= tt
 JOBS         ?= 4
 
 NETLISTS     := $(CELLS:%=build/netlist/%.spice)
+MAGICRC      = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM        := $(SEQUENCES:%=build/cosim/%.vvp)
 
 export PDK   := ihp-sg13g2
@@ -59,20 +61,39 @@ build/cosim/%.vvp: tb/alloc_cosim.sv rtl/alloc.sv tests/cases/%_sequence.svh
 	iverilog -g2012 -Wall -I tests/cases -DSEQUENCE='"$*_sequence.svh"' -o $@ tb/alloc_cosim.sv rtl/alloc.sv
 
 # ==============================================================================
+# Layout
+# ==============================================================================
+
+.PHONY: layout
+layout: build/layout/cellarray.gds ## draw the unit-cell array in Magic (build/layout)
+
+# Magic keeps generated cells of an earlier run, so every run starts in an empty folder.
+build/layout/cellarray.gds: layout/cellarray.tcl
+	@test -f "$(MAGICRC)" || { echo "error: no Magic setup at $(MAGICRC); check PDK_ROOT" >&2; exit 1; }
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellarray.tcl < /dev/null > cellarray.log 2>&1 \
+	  || { tail -5 cellarray.log >&2; echo "error: Magic failed on layout/cellarray.tcl (see $(@D)/cellarray.log)" >&2; exit 1; }
+	@test -s $@ -a -s $(@D)/cellarray.mag || { echo "error: Magic wrote no cellarray.gds or .mag" >&2; exit 1; }
+
+.PHONY: layout-png
+layout-png: build/layout/cellarray.gds ## render doc/cellarray_layout.png from the layout
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/cellarray_layout.png
+
+# ==============================================================================
 # Figures at the typical corner, over corners and on the extracted array
 # ==============================================================================
 
 .PHONY: typ corners pex
-typ: netlist cosim ## run (63,0), (0,63), (31,31) and (-20,17) at tt and print power and phase
+typ: netlist cosim layout ## run (63,0), (0,63), (31,31) and (-20,17) at tt and print power and phase
 	signoff sim signoff/oveiq.toml typ --corner $(CORNER) --samples 0 --out build/typ
 	@$(PYTHON) scripts/tables.py typ build/typ/spec/typ/$(CORNER)
 
-corners: netlist cosim ## codes and fullscale at every corner, fullscale under mismatch (JOBS cores)
+corners: netlist cosim layout ## codes and fullscale at every corner, fullscale under mismatch (JOBS cores)
 	signoff sim signoff/oveiq.toml codes fullscale --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(JOBS) --out build/corners/process
 	signoff sim signoff/oveiq.toml fullscale --corner tt --samples 8 -j $(JOBS) --out build/corners/mismatch
 	@$(PYTHON) scripts/tables.py corners build/corners/process/spec build/corners/mismatch/spec
 
-pex: netlist cosim ## codes at tt on the schematic array and on the extracted one
+pex: netlist cosim layout ## codes at tt on the schematic array and on the extracted one
 	signoff sim signoff/oveiq.toml codes --corner tt --samples 0 --schematic --out build/pex/schematic
 	signoff sim signoff/oveiq.toml codes --corner tt --samples 0 --out build/pex/extracted
 	@$(PYTHON) scripts/tables.py pex build/pex/schematic/spec/codes/tt build/pex/extracted/spec/codes/tt
@@ -85,7 +106,7 @@ pex: netlist cosim ## codes at tt on the schematic array and on the extracted on
 unit: ## run the measurement unit tests
 	$(PYTHON) -m pytest -q tests
 
-test: netlist cosim unit ## build everything, run signoff on each configuration, print the open items
+test: netlist cosim layout unit ## build everything, run signoff on each configuration, print the open items
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -342,7 +342,10 @@ def load_checks(run, rows, probe):
                          if start > first and stop - start < PERIOD / 2 - PULSE_TOLERANCE)
     figures["short_clock_pulses"] = short
 
-    bottom = vector(run.waves, probe)
+    names = [name for name in probe if name.lower() in run.waves]
+    if len(names) != 1:
+        raise MeasureError(f"the waveforms hold {len(names)} of the bottom-plate probes {', '.join(probe)}")
+    bottom = vector(run.waves, names[0])
     move = step_of(run.sequence, (0, CELLS))
     centre = run.load(move)
     widths = [stop - start for start, stop in pulses(time, bottom, run.half) if centre - 2 * PERIOD < start < centre + 3 * PERIOD]
@@ -426,7 +429,8 @@ def main(arguments=None):
     parser.add_argument("raw", help="ngspice raw file of the run")
     parser.add_argument("sequence", help="code sequence include file of the run")
     parser.add_argument("--array", default=str(ROOT / "spice" / "dacarray.sp"))
-    parser.add_argument("--probe", default=f"v({ARRAY}.xslice31.xcell.bottom)")
+    parser.add_argument("--probe", nargs="+", help="the bottom plate of cell 31 by each name it can have",
+                        default=[f"v({ARRAY}.xcells.xcell31.bottom)", f"v({ARRAY}.xcells.xcell31_bottom)"])
     options = parser.parse_args(arguments)
     try:
         run = Run(read_raw(options.raw), read_sequence(options.sequence), supply_voltage())

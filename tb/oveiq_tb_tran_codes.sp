@@ -84,7 +84,9 @@ save v(xcore.xarray.xslice59.eni_gated) v(xcore.xarray.xslice59.enq_gated)
 save v(xcore.xarray.xslice60.eni_gated) v(xcore.xarray.xslice60.enq_gated)
 save v(xcore.xarray.xslice61.eni_gated) v(xcore.xarray.xslice61.enq_gated)
 save v(xcore.xarray.xslice62.eni_gated) v(xcore.xarray.xslice62.enq_gated)
-save v(xcore.xarray.xslice31.xcell.bottom)
+* Cell 31's bottom plate, by its schematic name and by its name in the extracted array;
+* ngspice saves the one that exists
+save v(xcore.xarray.xcells.xcell31.bottom) v(xcore.xarray.xcells.xcell31_bottom)
 run
 write codes.raw
 .endc

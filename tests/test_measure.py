@@ -291,12 +291,12 @@ def synthetic_array(sequence=LOAD_SEQUENCE, vdd=1.2, late_cell=None, lateness=-1
         waves[f"v(xcore.xarray.xslice{claimed_cell}.eni_gated)"] = vdd * square(time, [(-1.0, 1.0)])
     bottom = numpy.clip(waves["v(xcore.xarray.cki_r0)"] * waves["v(xcore.xarray.xslice31.eni_gated)"]
                         + waves["v(xcore.xarray.ckq_r0)"] * waves["v(xcore.xarray.xslice31.enq_gated)"], 0, vdd * vdd) / vdd
-    waves["v(xcore.xarray.xslice31.xcell.bottom)"] = bottom
+    waves["v(xcore.xarray.xcells.xcell31_bottom)"] = bottom
     return waves
 
 
 ROWS_OF_CELLS = {cell: cell % 7 for cell in range(63)}
-PROBE = "v(xcore.xarray.xslice31.xcell.bottom)"
+PROBE = ["v(xcore.xarray.xcells.xcell31.bottom)", "v(xcore.xarray.xcells.xcell31_bottom)"]
 
 
 def array_figures(**faults):
@@ -353,3 +353,10 @@ def test_cell_claimed_by_both_axes():
 
 def test_cut_clock_pulse():
     assert array_figures(short_row=2)["short_clock_pulses"] == 1
+
+
+def test_missing_bottom_plate_probe_fails():
+    waves = synthetic_array()
+    del waves["v(xcore.xarray.xcells.xcell31_bottom)"]
+    with pytest.raises(MeasureError):
+        rfdac_measure.load_checks(rfdac_measure.Run(waves, LOAD_SEQUENCE, 1.2), ROWS_OF_CELLS, PROBE)

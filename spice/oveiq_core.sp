@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include dacarray.sp
+.include decap.sp
 
 .subckt oveiq_core CKP CKN SGNI SGNQ
 + ENI0 ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENI7 ENI8
@@ -49,5 +50,10 @@ xarray
 + ENQ45 ENQ46 ENQ47 ENQ48 ENQ49 ENQ50 ENQ51 ENQ52 ENQ53
 + ENQ54 ENQ55 ENQ56 ENQ57 ENQ58 ENQ59 ENQ60 ENQ61 ENQ62
 + ckxi ckxq ld RFOUT VDDPA VDDD VDDCK VSS dacarray
+
+* ==============================================================================
+* Decoupling of the three supplies (decap.sp)
+* ==============================================================================
+xdecap VDDPA VDDD VDDCK VSS decap
 
 .ends oveiq_core

@@ -11,18 +11,36 @@
 .param drive=2k
 
 * ==============================================================================
-* Supplies: output stage, drivers, clock path
+* Supplies: output stage, drivers, clock path, each through its bond wires
 * ==============================================================================
 
 * No node is named vdd: on a long instance line ngspice 45 replaces a node that
 * shares a parameter's name with the parameter, which leaves the node floating.
 
+* Each pin is a 1 nH, 0.2 ohm bond wire from an ideal board supply. The die
+* ground and the load's return are one node: VSS is down-bonded to the exposed
+* pad, which is soldered to the board ground under the 50 ohm port, so its
+* inductance is left out. The T-match's C2 is on the die and returns to VSS.
+.param lbond  = 1n
+.param rbond  = 0.2
+.param npa    = 2
+.param ndd    = 2
+.param nck    = 1
+
 * The run starts from zero with the supplies ramping, as at power-up, so no
-* operating point is solved for the latches.
+* operating point is solved for the latches. Through the bond wires the ramp
+* rings the decoupled rails up to about 1.5 V for 2 ns; they settle well before
+* the first load.
 .param ramp=0.5n
-vvddpa vddpa 0 pwl(0 0 {ramp} {vdd})
-vvddd  vddd  0 pwl(0 0 {ramp} {vdd})
-vvddck vddck 0 pwl(0 0 {ramp} {vdd})
+vvddpa vddpa_board 0 pwl(0 0 {ramp} {vdd})
+vvddd  vddd_board  0 pwl(0 0 {ramp} {vdd})
+vvddck vddck_board 0 pwl(0 0 {ramp} {vdd})
+lvddpa vddpa_board vddpa_wire {lbond/npa}
+rvddpa vddpa_wire  vddpa      {rbond/npa}
+lvddd  vddd_board  vddd_wire  {lbond/ndd}
+rvddd  vddd_wire   vddd       {rbond/ndd}
+lvddck vddck_board vddck_wire {lbond/nck}
+rvddck vddck_wire  vddck      {rbond/nck}
 
 * ==============================================================================
 * 1.8 GHz clock, 50 ohm each side, 30 ps 20-80 % edges (50 ps 0-100 %)

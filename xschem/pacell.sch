@@ -160,9 +160,9 @@ C {lab_pin.sym} 1500 590 0 1 {name=l73 lab=TOP}
 C {lab_pin.sym} 1500 650 0 1 {name=l74 lab=BOTTOM}
 T {C1: Cu 63.5 fF from the kit model} 1440 665 0 0 0.18 0.18 {}
 T {Clock load switched by the enable} -400 160 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 0 {name=MC1 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 0 {name=MC1 l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -380 220 0 1 {name=l75 lab=MIDI}
 C {lab_pin.sym} -420 250 0 0 {name=l76 lab=CKI}
 C {lab_pin.sym} -380 280 0 1 {name=l77 lab=MIDI}
@@ -170,9 +170,9 @@ C {lab_pin.sym} -380 250 0 1 {name=l78 lab=VSS}
 T {MC1: a channel forms only while M2 holds MIDI low,
 so CKI slows with the number of I cells and
 tracks the faster driver edge at high code} -460 295 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 250 0 0 {name=MC2 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 250 0 0 {name=MC2 l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -40 220 0 1 {name=l79 lab=MIDQ}
 C {lab_pin.sym} -80 250 0 0 {name=l80 lab=CKQ}
 C {lab_pin.sym} -40 280 0 1 {name=l81 lab=MIDQ}

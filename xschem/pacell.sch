@@ -154,7 +154,7 @@ C {lab_pin.sym} 640 590 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 600 620 0 0 {name=l70 lab=DRIVE}
 C {lab_pin.sym} 640 650 0 1 {name=l71 lab=BOTTOM}
 C {lab_pin.sym} 640 620 0 1 {name=l72 lab=VDD}
-T {M18: Rp 100 ohm; a weaker pair spreads I from Q at (31,31)} 560 665 0 0 0.18 0.18 {}
+T {M18: Rp 103 ohm; a weaker pair spreads I from Q at (31,31)} 560 665 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 620 0 0 {name=C1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 590 0 1 {name=l73 lab=TOP}
 C {lab_pin.sym} 1500 650 0 1 {name=l74 lab=BOTTOM}

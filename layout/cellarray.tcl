@@ -6,18 +6,23 @@
 # Devices of pacell (w per finger, um)
 # ==============================================================================
 
-# name        model          w      nf   contacts  gates
+# The clock loads (mc) keep the schematic's single finger, whose gate charge
+# was what the cell was tuned with.
+
+# name        model          w      l      nf   contacts  gates
 set devices {
-  nand_i_n    sg13_lv_nmos   0.60   2    top       split
-  nand_q_n    sg13_lv_nmos   0.60   2    top       split
-  nand_i_p    sg13_lv_pmos   0.60   2    bottom    split
-  nand_q_p    sg13_lv_pmos   0.60   2    bottom    split
-  ao_n        sg13_lv_nmos   1.00   4    top       split
-  ao_p        sg13_lv_pmos   0.80   4    bottom    split
-  inv_n       sg13_lv_nmos   1.10   3    top       joined
-  inv_p       sg13_lv_pmos   1.06   5    bottom    joined
-  drv_n       sg13_lv_nmos   1.30   10   top       joined
-  drv_p       sg13_lv_pmos   1.40   15   bottom    joined
+  mc_i        sg13_lv_nmos   1.00   0.50   1    top       split
+  mc_q        sg13_lv_nmos   1.00   0.50   1    top       split
+  nand_i_n    sg13_lv_nmos   0.45   0.13   2    top       split
+  nand_q_n    sg13_lv_nmos   0.45   0.13   2    top       split
+  nand_i_p    sg13_lv_pmos   0.45   0.13   2    bottom    split
+  nand_q_p    sg13_lv_pmos   0.45   0.13   2    bottom    split
+  ao_n        sg13_lv_nmos   0.70   0.13   4    top       split
+  ao_p        sg13_lv_pmos   0.55   0.13   4    bottom    split
+  inv_n       sg13_lv_nmos   0.62   0.13   5    top       joined
+  inv_p       sg13_lv_pmos   1.00   0.13   5    bottom    joined
+  drv_n       sg13_lv_nmos   1.20   0.13   10   top       joined
+  drv_p       sg13_lv_pmos   1.30   0.13   15   bottom    joined
 }
 set cap_side 6.45
 
@@ -33,10 +38,12 @@ set columns  9
 set row_order    {3 2 4 1 5 0 6}
 set column_order {4 3 5 2 6 1 7 0 8}
 
-# device centres in x
-set x_nand_i 2.0
-set x_ao     4.5
-set x_nand_q 7.0
+# device centres in x; the Q side mirrors the I side about the AO22
+set x_mc_i   0.72
+set x_nand_i 2.22
+set x_ao     4.33
+set x_nand_q 6.44
+set x_mc_q   7.94
 set x_inv    10.2
 set x_drv    6.0
 
@@ -53,11 +60,12 @@ set y_gate_drv_n 9.32
 set y_gate_drv_p 10.22
 set y_drive      9.77
 
-# supply rails (bottom, top) and taps
+# supply rails (bottom, top) and taps; the driver rails are 0.6 um wide
+# because they carry the driver peaks, 0.9 mA a cell
 set rail_vss_logic  {0.15 0.55}
 set rail_vddd       {6.25 6.65}
-set rail_vss_drv    {7.10 7.50}
-set rail_vddpa      {12.25 12.65}
+set rail_vss_drv    {7.10 7.70}
+set rail_vddpa      {12.05 12.65}
 set well_vddd       {4.45 6.85}
 set well_vddpa      {10.10 12.90}
 
@@ -66,15 +74,24 @@ set strap_vss    {0.8 11.2}
 set strap_vddd   2.6
 set strap_vddpa  9.4
 set strap_width  0.6
-set x_trunk_i    4.5
-set x_trunk_q    7.5
+set x_trunk_i    3.8
+set x_trunk_q    8.2
+
+# clock row branches on Metal3 with a VSS shield between them
+set y_branch_i   4.35
+set y_shield     3.45
+set y_branch_q   2.55
+
+# supply buses on Metal5 in the gap between capacitor rows, from the top of
+# the lower cell (bottom edge, width)
+set bus_vddpa {10.65 1.6}
+set bus_vss   {12.55 1.6}
+set bus_vddd  {14.45 0.8}
 
 # pins inside pacell
-set x_clock_i  0.5
-set x_clock_q  8.5
-set x_enable_i 1.1
-set x_enable_q 7.9
-set y_enable   1.1
+set x_enable_i 1.40
+set x_enable_q 7.26
+set y_enable   $y_low
 set x_ao_entry 8.5
 
 # ==============================================================================
@@ -88,12 +105,18 @@ proc rect {layer x0 y0 x1 y1} {
 
 # port label on a small piece of the same metal in this cell
 proc pin {text layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $text c $layer
+    net_label $text $layer $x $y
     select area label
     port make
     select clear
+}
+
+# Internal nets carry the schematic's names, which the simulation netlist of
+# layout/cellarray_extract.tcl keeps (xcell31_bottom).
+proc net_label {text layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $text c $layer
 }
 
 # generated cells are made once for each parameter set
@@ -120,16 +143,18 @@ proc place {cell name x y} {
 proc device_field {name field} {
     global devices
     set index [lsearch -exact $devices $name]
-    return [lindex $devices [expr {$index + [lsearch {name model w nf contacts gates} $field]}]]
+    return [lindex $devices [expr {$index + [lsearch {name model w l nf contacts gates} $field]}]]
 }
 
-# stripe k and gate j of a device placed at x
+# stripe k and gate j of a device placed at x; a contacted stripe is 0.38 um
 proc stripe {name x k} {
     set nf [device_field $name nf]
-    return [expr {$x - $nf * 0.255 + 0.51 * $k}]
+    set pitch [expr {[device_field $name l] + 0.38}]
+    return [expr {$x - $nf * $pitch / 2.0 + $pitch * $k}]
 }
 proc gate {name x j} {
-    return [expr {[stripe $name $x $j] + 0.255}]
+    set pitch [expr {[device_field $name l] + 0.38}]
+    return [expr {[stripe $name $x $j] + $pitch / 2.0}]
 }
 
 # diffusion centre in y from its gate contact line
@@ -144,10 +169,11 @@ proc centre_y {name y_gate} {
 proc mos {name x y_gate} {
     set model [device_field $name model]
     set w     [device_field $name w]
+    set l     [device_field $name l]
     set nf    [device_field $name nf]
     set top   [expr {[device_field $name contacts] eq "top"}]
     set joined [expr {$nf > 1 && [device_field $name gates] eq "joined"}]
-    set cell [generated $model w $w l 0.13 nf $nf guard 0 \
+    set cell [generated $model w $w l $l nf $nf guard 0 \
                   topc $top botc [expr {1 - $top}] conn_gates $joined \
                   viasrc 0 viadrn 0 viagate 0]
     # The generator centres the poly extent, so with contacts on one side the
@@ -180,6 +206,23 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect via3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
+# a via on a lone stripe of a narrow device, its Metal1 grown to the minimum
+# area away from the gate contacts
+proc stripe_via {x y direction} {
+    via1 $x $y
+    if {$direction eq "down"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    }
+}
+
+# a via that takes a pin, its Metal2 grown to the minimum area
+proc pin_via {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # landing pads in a stack are widened to the Metal2 and Metal3 minimum area
 proc stack {x y top} {
     via1 $x $y
@@ -218,8 +261,24 @@ proc tap {kind rail width} {
     rect m1 0 $y0 $width $y1
     set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
     set contact   [expr {$kind eq "p" ? "psc" : "nsc"}]
-    rect $diffusion 0.3 [expr {$y0 + 0.05}] [expr {$width - 0.3}] [expr {$y1 - 0.05}]
-    rect $contact 0.4 [expr {$y0 + 0.12}] [expr {$width - 0.4}] [expr {$y1 - 0.12}]
+    set y [expr {($y0 + $y1) / 2.0}]
+    rect $diffusion 0.3 [expr {$y - 0.15}] [expr {$width - 0.3}] [expr {$y + 0.15}]
+    rect $contact 0.4 [expr {$y - 0.08}] [expr {$width - 0.4}] [expr {$y + 0.08}]
+}
+
+# rail to strap with two cuts at each level, for the driver peaks
+proc strap_stack {x y} {
+    set pads [list [expr {$x - 0.36}] [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}]]
+    foreach layer {m1 m2 m3 m4} {rect $layer {*}$pads}
+    foreach cut {via1 via2 via3} {
+        foreach dx {-0.21 0.21} {
+            rect $cut [expr {$x + $dx - 0.1}] [expr {$y - 0.1}] [expr {$x + $dx + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+}
+
+proc rail_centre {rail} {
+    return [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}]
 }
 
 # Metal4 straps tied to their rails
@@ -229,13 +288,13 @@ proc straps {} {
     foreach x $strap_vss {
         vwire m4 $x 0 $cell_h $strap_width
         foreach rail [list $rail_vss_logic $rail_vss_drv] {
-            stack $x [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}] 4
+            strap_stack $x [rail_centre $rail]
         }
     }
     vwire m4 $strap_vddd 0 $cell_h $strap_width
-    stack $strap_vddd [expr {([lindex $rail_vddd 0] + [lindex $rail_vddd 1]) / 2.0}] 4
+    strap_stack $strap_vddd [rail_centre $rail_vddd]
     vwire m4 $strap_vddpa 0 $cell_h $strap_width
-    stack $strap_vddpa [expr {([lindex $rail_vddpa 0] + [lindex $rail_vddpa 1]) / 2.0}] 4
+    strap_stack $strap_vddpa [rail_centre $rail_vddpa]
 }
 
 # ==============================================================================
@@ -247,12 +306,14 @@ proc draw_pacell {} {
     load pacell
 
     # devices
+    mos mc_i     $x_mc_i   $y_gate_n
     mos nand_i_n $x_nand_i $y_gate_n
     mos nand_i_p $x_nand_i $y_gate_p
     mos ao_n     $x_ao     $y_gate_n
     mos ao_p     $x_ao     $y_gate_p
     mos nand_q_n $x_nand_q $y_gate_n
     mos nand_q_p $x_nand_q $y_gate_p
+    mos mc_q     $x_mc_q   $y_gate_n
     mos inv_n    $x_inv    $y_gate_n
     mos inv_p    $x_inv    $y_gate_p
     mos drv_n    $x_drv    $y_gate_drv_n
@@ -269,22 +330,23 @@ proc draw_pacell {} {
     rect nwell 0 [lindex $well_vddpa 0] $cell_w [lindex $well_vddpa 1]
     straps
 
+    # clock shield, tied to both VSS straps
+    hwire m3 $y_shield 0 $cell_w 0.2
+    foreach x $strap_vss {via3 $x $y_shield}
+
     set vss_top  [lindex $rail_vss_logic 1]
     set vddd_bot [lindex $rail_vddd 0]
 
     # gate columns joining the N and P rows
-    foreach {name x count} [list nand_i_n $x_nand_i 2 ao_n $x_ao 4 nand_q_n $x_nand_q 2] {
+    foreach {name x count} [list nand_i_n $x_nand_i 2 ao_n $x_ao 4 nand_q_n $x_nand_q 2 inv_n $x_inv 5] {
         for {set j 0} {$j < $count} {incr j} {
             vwire poly [gate $name $x $j] $y_gate_n $y_gate_p 0.2
         }
     }
-    foreach j {0 1 2} {
-        vwire poly [gate inv_n $x_inv $j] $y_gate_n $y_gate_p 0.2
-    }
 
     # sources to the rails
     foreach {name x stripes} [list nand_i_n $x_nand_i {0} nand_q_n $x_nand_q {2} \
-                                  ao_n $x_ao {0 4} inv_n $x_inv {0 2}] {
+                                  ao_n $x_ao {0 4} inv_n $x_inv {0 2 4}] {
         foreach k $stripes {
             vwire m1 [stripe $name $x $k] $vss_top [stripe_end $name $y_gate_n low] 0.26
         }
@@ -296,32 +358,43 @@ proc draw_pacell {} {
         }
     }
 
-    # NANDI: N drain jogs right to the high track, P drain drops on Metal2
-    set s [stripe nand_i_n $x_nand_i 2]
-    set y_bottom [stripe_end nand_i_n $y_gate_n low]
-    set x_jog [expr {$s + 0.45}]
-    rect m1 [expr {$s - 0.13}] $y_bottom [expr {$x_jog + 0.13}] [expr {$y_bottom + 0.26}]
-    vwire m1 $x_jog $y_bottom [expr {$y_high + 0.1}] 0.26
-    set s [stripe nand_i_p $x_nand_i 1]
+    set y_n [centre_y nand_i_n $y_gate_n]
     set y_p [centre_y nand_i_p $y_gate_p]
-    via1 $s $y_p
-    vwire m2 $s $y_high $y_p 0.2
-    via1 $s $y_high
-    hwire m1 $y_high [expr {$s - 0.13}] [expr {[gate ao_n $x_ao 3] + 0.13}] 0.2
+
+    # MIDI and MIDQ: both ends of each clock load to the middle of its NAND stack
+    foreach {mc x_mc nand x_nand label} [list mc_i $x_mc_i nand_i_n $x_nand_i midi \
+                                            mc_q $x_mc_q nand_q_n $x_nand_q midq] {
+        set ends [list [stripe $mc $x_mc 0] [stripe $mc $x_mc 1] [stripe $nand $x_nand 1]]
+        foreach x $ends {stripe_via $x $y_n down}
+        set x0 [tcl::mathfunc::min {*}$ends]
+        set x1 [tcl::mathfunc::max {*}$ends]
+        hwire m2 $y_n [expr {$x0 - 0.1}] [expr {$x1 + 0.1}] 0.3
+        net_label $label m2 [expr {($x0 + $x1) / 2.0}] $y_n
+    }
+
+    # NANDI: both drains on Metal2 to the high track
+    set s_n [stripe nand_i_n $x_nand_i 2]
+    set s_p [stripe nand_i_p $x_nand_i 1]
+    stripe_via $s_n $y_n down
+    vwire m2 $s_n $y_n $y_high 0.2
+    stripe_via $s_p $y_p up
+    vwire m2 $s_p $y_high $y_p 0.2
+    hwire m2 $y_high [expr {$s_p - 0.1}] [expr {$s_n + 0.1}] 0.2
+    via1 $s_n $y_high
+    hwire m1 $y_high [expr {$s_n - 0.13}] [expr {[gate ao_n $x_ao 3] + 0.13}] 0.2
+    net_label nandi m2 [expr {($s_n + $s_p) / 2.0}] $y_high
 
     # NANDQ: mirror image, landing on the low track
-    set s [stripe nand_q_n $x_nand_q 0]
-    set x_jog [expr {$s - 0.45}]
-    rect m1 [expr {$x_jog - 0.13}] $y_bottom [expr {$s + 0.13}] [expr {$y_bottom + 0.26}]
-    vwire m1 $x_jog $y_bottom [expr {$y_low + 0.1}] 0.26
-    set s [stripe nand_q_p $x_nand_q 1]
-    set x_land [expr {$s - 0.4}]
-    via1 $s $y_p
-    vwire m2 $s $y_high $y_p 0.2
-    hwire m2 $y_high [expr {$x_land - 0.1}] [expr {$s + 0.1}] 0.2
-    vwire m2 $x_land [expr {$y_low - 0.15}] [expr {$y_high + 0.1}] 0.2
-    via1 $x_land $y_low
-    hwire m1 $y_low [expr {[gate ao_n $x_ao 0] - 0.13}] [expr {$x_land + 0.13}] 0.2
+    set s_n [stripe nand_q_n $x_nand_q 0]
+    set s_p [stripe nand_q_p $x_nand_q 1]
+    stripe_via $s_n $y_n down
+    vwire m2 $s_n $y_low $y_n 0.2
+    stripe_via $s_p $y_p up
+    vwire m2 $s_p $y_low $y_p 0.2
+    hwire m2 $y_low [expr {$s_n - 0.1}] [expr {$s_p + 0.1}] 0.2
+    via1 $s_n $y_low
+    hwire m1 $y_low [expr {[gate ao_n $x_ao 0] - 0.13}] [expr {$s_n + 0.13}] 0.2
+    net_label nandq m2 [expr {($s_n + $s_p) / 2.0}] $y_low
 
     # AO gate inputs: NANDQ from the N side, NANDI from the P side
     foreach j {0 2} {
@@ -336,57 +409,64 @@ proc draw_pacell {} {
     }
 
     # AO output: N drain up through the channel, P drains joined above
-    set y_n [centre_y ao_n $y_gate_n]
+    set y_na [centre_y ao_n $y_gate_n]
     set y_pa [centre_y ao_p $y_gate_p]
-    via1 $x_ao $y_n
-    vwire m2 $x_ao $y_n [expr {$y_ao + 0.1}] 0.2
+    via1 $x_ao $y_na
+    vwire m2 $x_ao $y_na [expr {$y_ao + 0.1}] 0.2
     foreach k {1 3} {via1 [stripe ao_p $x_ao $k] $y_pa}
     hwire m2 $y_pa [expr {[stripe ao_p $x_ao 1] - 0.1}] [expr {[stripe ao_p $x_ao 3] + 0.1}] 0.3
     hwire m2 $y_ao $x_ao $x_ao_entry 0.2
     vwire m2 $x_ao_entry [expr {$y_gate_p - 0.15}] [expr {$y_ao + 0.1}] 0.2
     via1 $x_ao_entry $y_gate_p
     hwire m1 $y_gate_p [expr {$x_ao_entry - 0.13}] [gate inv_p $x_inv 0] 0.16
+    net_label ao m2 [expr {$x_ao + 1.0}] $y_ao
 
-    # inputs ENI and CKI
+    # MIDA and MIDB, the inner nodes of the two AO half stacks
+    net_label mida m1 [stripe ao_n $x_ao 1] $y_na
+    net_label midb m1 [stripe ao_n $x_ao 3] $y_na
+
+    # ENI and CKI, with the clock load's gate on the clock riser
     set g [gate nand_i_n $x_nand_i 0]
     rect m1 [expr {$g - 0.13}] [expr {$y_gate_n - 0.08}] [expr {$g + 0.13}] [expr {$y_low + 0.1}]
     hwire m1 $y_low [expr {$x_enable_i - 0.13}] [expr {$g + 0.13}] 0.2
-    via1 $x_enable_i $y_low
-    vwire m2 $x_enable_i [expr {$y_enable - 0.15}] $y_low 0.2
+    pin_via $x_enable_i $y_low
     pad_extend $g $y_gate_p down
     set g [gate nand_i_n $x_nand_i 1]
     rect m1 [expr {$g - 0.13}] [expr {$y_clock - 0.1}] [expr {$g + 0.13}] [expr {$y_gate_p + 0.08}]
-    hwire m1 $y_clock [expr {$x_clock_i - 0.13}] [expr {$g + 0.13}] 0.2
-    stack $x_clock_i $y_clock 3
+    hwire m1 $y_clock [expr {$x_mc_i - 0.13}] [expr {$g + 0.13}] 0.2
     pad_extend $g $y_gate_n up
+    vwire m1 $x_mc_i [expr {$y_gate_n - 0.08}] [expr {$y_branch_i + 0.15}] 0.26
+    stack $x_mc_i $y_branch_i 3
 
-    # inputs ENQ and CKQ
+    # ENQ and CKQ
     set g [gate nand_q_n $x_nand_q 1]
     rect m1 [expr {$g - 0.13}] [expr {$y_gate_n - 0.08}] [expr {$g + 0.13}] [expr {$y_low + 0.1}]
     hwire m1 $y_low [expr {$g - 0.13}] [expr {$x_enable_q + 0.13}] 0.2
-    via1 $x_enable_q $y_low
-    vwire m2 $x_enable_q [expr {$y_enable - 0.15}] $y_low 0.2
+    pin_via $x_enable_q $y_low
     pad_extend $g $y_gate_p down
     set g [gate nand_q_n $x_nand_q 0]
     rect m1 [expr {$g - 0.13}] [expr {$y_clock - 0.1}] [expr {$g + 0.13}] [expr {$y_gate_p + 0.08}]
-    hwire m1 $y_clock [expr {$g - 0.13}] [expr {$x_clock_q + 0.13}] 0.2
-    vwire m1 $x_clock_q [expr {$y_low - 0.1}] [expr {$y_clock + 0.1}] 0.26
-    stack $x_clock_q $y_low 3
+    hwire m1 $y_clock [expr {$g - 0.13}] [expr {$x_mc_q + 0.13}] 0.2
     pad_extend $g $y_gate_n up
+    vwire m1 $x_mc_q [expr {$y_gate_n - 0.08}] [expr {$y_clock + 0.1}] 0.26
+    stack $x_mc_q $y_branch_q 3
 
     # DRIVE: inverter drains on Metal2, up to the driver on Metal3
-    set y_n [centre_y inv_n $y_gate_n]
+    set y_ni [centre_y inv_n $y_gate_n]
     set y_pi [centre_y inv_p $y_gate_p]
-    foreach k {1 3} {via1 [stripe inv_n $x_inv $k] $y_n}
-    hwire m2 $y_n [expr {[stripe inv_n $x_inv 1] - 0.1}] [expr {[stripe inv_n $x_inv 3] + 0.1}] 0.3
-    foreach k {1 3 5} {via1 [stripe inv_p $x_inv $k] $y_pi}
+    foreach k {1 3 5} {
+        via1 [stripe inv_n $x_inv $k] $y_ni
+        via1 [stripe inv_p $x_inv $k] $y_pi
+    }
+    hwire m2 $y_ni [expr {[stripe inv_n $x_inv 1] - 0.1}] [expr {[stripe inv_n $x_inv 5] + 0.1}] 0.3
     hwire m2 $y_pi [expr {[stripe inv_p $x_inv 1] - 0.1}] [expr {[stripe inv_p $x_inv 5] + 0.1}] 0.3
-    vwire m2 $x_inv $y_n $y_pi 0.2
+    vwire m2 $x_inv $y_ni $y_pi 0.2
     via2 $x_inv $y_pi
     vwire m3 $x_inv $y_pi $y_drive 0.3
     via2 $x_inv $y_drive
     via1 $x_inv $y_drive
     rect m2 [expr {$x_inv - 0.2}] [expr {$y_drive - 0.2}] [expr {$x_inv + 0.2}] [expr {$y_drive + 0.2}]
+    net_label drive m2 $x_inv [expr {($y_ni + $y_pi) / 2.0}]
 
     # driver gates joined across the channel and out to the DRIVE riser
     foreach x [list [expr {$x_drv - 1.0}] [expr {$x_drv + 1.0}] $x_inv] {
@@ -408,18 +488,19 @@ proc draw_pacell {} {
     }
 
     # BOTTOM: drain bars joined by Metal2 columns
-    set y_n [centre_y drv_n $y_gate_drv_n]
+    set y_nd [centre_y drv_n $y_gate_drv_n]
     set y_pd [centre_y drv_p $y_gate_drv_p]
     set nf [device_field drv_n nf]
-    for {set k 1} {$k < $nf} {incr k 2} {via1 [stripe drv_n $x_drv $k] $y_n}
-    hwire m2 $y_n [expr {[stripe drv_n $x_drv 1] - 0.1}] [expr {[stripe drv_n $x_drv [expr {$nf - 1}]] + 0.1}] 0.3
+    for {set k 1} {$k < $nf} {incr k 2} {via1 [stripe drv_n $x_drv $k] $y_nd}
+    hwire m2 $y_nd [expr {[stripe drv_n $x_drv 1] - 0.1}] [expr {[stripe drv_n $x_drv [expr {$nf - 1}]] + 0.1}] 0.3
     set nf [device_field drv_p nf]
     for {set k 1} {$k <= $nf} {incr k 2} {via1 [stripe drv_p $x_drv $k] $y_pd}
     hwire m2 $y_pd [expr {[stripe drv_p $x_drv 1] - 0.1}] [expr {[stripe drv_p $x_drv $nf] + 0.1}] 0.3
     set nf [device_field drv_n nf]
     foreach x [list [stripe drv_n $x_drv 1] $x_drv [stripe drv_n $x_drv [expr {$nf - 1}]]] {
-        vwire m2 $x $y_n $y_pd 0.2
+        vwire m2 $x $y_nd $y_pd 0.2
     }
+    net_label bottom m2 $x_drv $y_nd
 
     save pacell
 }
@@ -487,30 +568,32 @@ proc draw_array {} {
         place padummy dummy_e$row [expr {($columns + 1) * $cell_w}] [expr {$row * $cell_h}]
     }
 
-    # clock row branches on Metal3, one length for I and Q; the row taps are
-    # labels only, because each is the same net as CKI or CKQ
+    # clock row branches on Metal3, one length for I and Q on either side of
+    # the shield drawn in pacell; the row taps are labels only, because each
+    # is the same net as CKI or CKQ
     set x_west [expr {$cell_w + 0.2}]
     set x_east [expr {($columns + 1) * $cell_w - 0.2}]
     for {set row 0} {$row < $rows} {incr row} {
         set y0 [expr {$row * $cell_h}]
-        hwire m3 [expr {$y0 + $y_clock}] $x_west $x_east 0.3
-        hwire m3 [expr {$y0 + $y_low}] $x_west $x_east 0.3
-        pin CKI_R$row m3 [expr {$x_west + 0.15}] [expr {$y0 + $y_clock}]
-        pin CKQ_R$row m3 [expr {$x_west + 0.15}] [expr {$y0 + $y_low}]
+        hwire m3 [expr {$y0 + $y_branch_i}] $x_west $x_east 0.3
+        hwire m3 [expr {$y0 + $y_branch_q}] $x_west $x_east 0.3
+        net_label CKI_R$row m3 [expr {$x_west + 0.15}] [expr {$y0 + $y_branch_i}]
+        net_label CKQ_R$row m3 [expr {$x_west + 0.15}] [expr {$y0 + $y_branch_q}]
     }
 
-    # clock trunks on Metal4 in the centre column, one via at each branch
+    # clock trunks on Metal4 in the centre column, one via at each branch; the
+    # plate via between them keeps them 4.4 um apart
     set x_centre [expr {($columns / 2 + 1) * $cell_w}]
     set top [expr {($rows - 1) * $cell_h}]
-    vwire m4 [expr {$x_centre + $x_trunk_i}] [expr {$y_clock - 0.2}] [expr {$top + $y_clock + 0.2}] 0.4
-    vwire m4 [expr {$x_centre + $x_trunk_q}] [expr {$y_low - 0.2}] [expr {$top + $y_low + 0.2}] 0.4
+    vwire m4 [expr {$x_centre + $x_trunk_i}] [expr {$y_branch_i - 0.2}] [expr {$top + $y_branch_i + 0.2}] 0.4
+    vwire m4 [expr {$x_centre + $x_trunk_q}] [expr {$y_branch_q - 0.2}] [expr {$top + $y_branch_q + 0.2}] 0.4
     for {set row 0} {$row < $rows} {incr row} {
-        via3 [expr {$x_centre + $x_trunk_i}] [expr {$row * $cell_h + $y_clock}]
-        via3 [expr {$x_centre + $x_trunk_q}] [expr {$row * $cell_h + $y_low}]
+        via3 [expr {$x_centre + $x_trunk_i}] [expr {$row * $cell_h + $y_branch_i}]
+        via3 [expr {$x_centre + $x_trunk_q}] [expr {$row * $cell_h + $y_branch_q}]
     }
     set y_middle [expr {($rows / 2) * $cell_h}]
-    pin CKI m4 [expr {$x_centre + $x_trunk_i}] [expr {$y_middle + $y_clock + 0.6}]
-    pin CKQ m4 [expr {$x_centre + $x_trunk_q}] [expr {$y_middle + $y_low + 0.6}]
+    pin CKI m4 [expr {$x_centre + $x_trunk_i}] [expr {$y_middle + $y_branch_i + 0.6}]
+    pin CKQ m4 [expr {$x_centre + $x_trunk_q}] [expr {$y_middle + $y_branch_q + 0.6}]
 
     # RFOUT: TopMetal1 across each row of top plates and one spine in the centre
     set pad [expr {$cap_side / 2.0 - 0.2}]
@@ -523,11 +606,29 @@ proc draw_array {} {
     vwire m6 $x_spine [expr {$cell_h / 2.0 - $pad}] [expr {$top + $cell_h / 2.0 + $pad}] 3.0
     pin RFOUT m6 $x_spine [expr {$y_middle + $cell_h / 2.0}]
 
-    # supply labels on the west straps, clear of their vias
-    set y_label [expr {$y_middle + 5.0}]
-    pin VSS m4 [lindex $strap_vss 0] $y_label
-    pin VDDD m4 $strap_vddd $y_label
-    pin VDDPA m4 $strap_vddpa $y_label
+    # Supply buses on Metal5 between the capacitor rows, tied to every strap
+    # of their net, so that each strap and rail carries the current of one
+    # cell. The level above feeds them at both ends of the array.
+    set width [expr {($columns + 2) * $cell_w}]
+    set via4 [generated via metalbot metal4 metaltop metal5 nxcuts 2 nycuts 2]
+    set count 0
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        set y0 [expr {$row * $cell_h}]
+        foreach {net bus straps} [list VDDPA $bus_vddpa $strap_vddpa VSS $bus_vss $strap_vss \
+                                      VDDD $bus_vddd $strap_vddd] {
+            lassign $bus bottom size
+            set y [expr {$y0 + $bottom + $size / 2.0}]
+            hwire m5 $y 0 $width $size
+            for {set column 0} {$column < $columns + 2} {incr column} {
+                foreach x $straps {
+                    place $via4 bus[incr count] [expr {$column * $cell_w + $x}] $y
+                }
+            }
+            if {$row == $rows / 2} {
+                pin $net m5 0.5 $y
+            }
+        }
+    }
 
     save cellarray
 }

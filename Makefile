@@ -65,7 +65,7 @@ build/cosim/%.vvp: tb/alloc_cosim.sv rtl/alloc.sv tests/cases/%_sequence.svh
 # ==============================================================================
 
 .PHONY: layout
-layout: build/layout/cellarray.gds ## draw the unit-cell array in Magic (build/layout)
+layout: build/layout/cellarray.gds build/extraction/cellarray.spice ## draw the unit-cell array in Magic and extract it for simulation
 
 # Magic keeps generated cells of an earlier run, so every run starts in an empty folder.
 build/layout/cellarray.gds: layout/cellarray.tcl
@@ -74,6 +74,14 @@ build/layout/cellarray.gds: layout/cellarray.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellarray.tcl < /dev/null > cellarray.log 2>&1 \
 	  || { tail -5 cellarray.log >&2; echo "error: Magic failed on layout/cellarray.tcl (see $(@D)/cellarray.log)" >&2; exit 1; }
 	@test -s $@ -a -s $(@D)/cellarray.mag || { echo "error: Magic wrote no cellarray.gds or .mag" >&2; exit 1; }
+
+# The simulated netlist of cellarray: capacitance only, one device for the
+# fingers of each drawn transistor.
+build/extraction/cellarray.spice: layout/cellarray_extract.tcl build/layout/cellarray.gds spice/cellarray.sp
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellarray_extract.tcl < /dev/null > extract.log 2>&1 \
+	  || { tail -5 extract.log >&2; echo "error: Magic failed on layout/cellarray_extract.tcl (see $(@D)/extract.log)" >&2; exit 1; }
+	@grep -q '^\.ends cellarray' $@ || { echo "error: no complete cellarray netlist in $@" >&2; exit 1; }
 
 .PHONY: layout-png
 layout-png: build/layout/cellarray.gds ## render doc/cellarray_layout.png from the layout

@@ -75,8 +75,8 @@ build/layout/cellarray.gds: layout/cellarray.tcl
 	  || { tail -5 cellarray.log >&2; echo "error: Magic failed on layout/cellarray.tcl (see $(@D)/cellarray.log)" >&2; exit 1; }
 	@test -s $@ -a -s $(@D)/cellarray.mag || { echo "error: Magic wrote no cellarray.gds or .mag" >&2; exit 1; }
 
-# The simulated netlist of cellarray: capacitance only, one device for the
-# fingers of each drawn transistor.
+# The simulated netlist of cellarray holds capacitance only and one device for
+# the fingers of each drawn transistor.
 build/extraction/cellarray.spice: layout/cellarray_extract.tcl build/layout/cellarray.gds spice/cellarray.sp
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellarray_extract.tcl < /dev/null > extract.log 2>&1 \

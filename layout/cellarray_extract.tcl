@@ -6,8 +6,8 @@ set gds       ../layout/cellarray.gds
 set schematic ../../spice/cellarray.sp
 set output    cellarray.spice
 
-# Capacitors under 0.01 fF are a third of Magic's count and 0.3 % of its
-# capacitance; dropping them moves the array bench by under 0.15 %.
+# Capacitors under 0.01 fF are a third of Magic's count but 0.3 % of its
+# capacitance, and dropping them moves the array bench by under 0.15 %.
 set threshold 0.01
 
 # ==============================================================================
@@ -98,8 +98,8 @@ proc rename {node names} {
 # ==============================================================================
 
 # Magic splits the shared diffusion of fingers between them only in a flat
-# cell; extracted through the hierarchy, one finger takes a net's whole area and
-# the others get none, which the kit's models would then fill in again.
+# cell. Extracted through the hierarchy, one finger takes a net's whole area
+# and the others get none, which the kit's models would then fill in again.
 proc extract_flat {} {
     global gds
     drc off

@@ -106,3 +106,88 @@ the failures were met, with the cause and the fix that now stands.
      - R_opt of 20 ohm (failure 13), and fullscale holds each code for two symbols and measures
        it early in its second symbol.
 
+   * - 15
+     - Vector error 3.32 % at tt with a 20 ps maximum time step and 3.18 % with 40 ps, against
+       2.96 % with 10 ps and 2.82 % with 5 ps, on one and the same circuit.
+     - The bottom-plate edges are placed by the time step. With trtol at 7 the step control
+       lets the edges land a picosecond or two apart, which is 0.3 to 0.6 degree at (31,31).
+     - The whole-circuit decks keep the 10 ps step, which lies within 0.15 % of the 5 ps run.
+       KLU replaces the sparse solver, which gives the same figures in 7 % less time.
+   * - 16
+     - A split pre-driver with a dead time between the final NMOS and PMOS raised the worst
+       vector error at ss_cold from 3.96 to 6.05 % (AM-PM testbench) and added 0.8 mW of drivers.
+     - During the dead time the bottom plate floats and follows the top plate, whose swing
+       depends on the code, so the dead time adds AM-PM. The crowbar that it removes is small:
+       3.4 fJ a period at tt and 6.1 fJ at ff_cold against 130 and 166 fJ of driver energy.
+     - The final inverter keeps its shared gate. The driver overrun is the final stage's gate
+       charge, not the overlap.
+   * - 17
+     - The AM-PM testbench with a fixed 30 ohm clock source asked for twice the clock load that
+       the whole circuit needs.
+     - The spine's output resistance rises with its load, which a fixed source hides.
+     - The AM-PM testbench drives its clocks through the real spine.
+   * - 18
+     - The crowbar charge taken from the supply pins of one cell came out negative.
+     - The pre-driver's Miller kick lifts the bottom plate above VDDPA, which pushes charge back
+       into the supply during the edge.
+     - The crowbar is taken from the drain currents of the two final devices.
+   * - 19
+     - A series resistor on VDDD that slowed the drivers with the total code fixed single-axis
+       codes but made (31,31) worse. A capacitor from the top plate to the driver node cut
+       AM-PM but lowered the output by 15 % at 5 fF.
+     - The resistor follows the total count of switching cells, not the count on each axis.
+       The driver node swings against the bottom plate, so the capacitor takes output.
+     - Both were dropped for the enable-switched clock load of each cell.
+   * - 20
+     - With the package model, the 0.5 ns supply ramp of the testbenches rings the rails up to
+       about 1.5 V for 2 ns at power-up.
+     - Bond-wire inductance against the on-chip decoupling, driven by a ramp far faster than a
+       board supply.
+     - The rails settle before the first load, and every figure is taken after it. The ramp is
+       a testbench shortcut; the datasheet states the supply ramp that the design expects.
+   * - 21
+     - The first drawing of cellarray failed DRC on the n-well ties (pSD.e, Gat.d, Cnt.f, NW.f).
+     - Magic's MOS generator centres the poly extent, so with gate contacts on one side the
+       diffusion sits 0.095 um off the origin and the PMOS implant and poly ends reached the
+       ties.
+     - The script offsets each device, and the tap rails moved by 0.1 to 0.15 um.
+   * - 22
+     - The row taps of the clock branches could not be ports of cellarray.
+     - With capacitance-only extraction each tap is the same net as CKI or CKQ, and LVS refuses
+       two ports on one net.
+     - The taps are labels on the drawn branches. In dacarray each row's latches hang on an
+       estimated tap of the tree.
+   * - 23
+     - Both axis clocks were dead in the first whole-circuit run on the extraction.
+     - The spine output was named cki, which ngspice takes as the port CKI, so each spine's input
+       was shorted to its output.
+     - The spine outputs are cki_tree and ckq_tree.
+   * - 24
+     - The codes testbench took 38.6 CPU-minutes at tt on signoff's extraction of the array,
+       against 24.7 on the schematic.
+     - The extraction lists one MOS for each finger, 3,087 devices in place of 1,134.
+     - cellarray is simulated from the project's own extraction of the same GDS, capacitance
+       only, with the fingers of each device written as one device with m. The array testbench
+       gives the same output within 0.003 dB and the same supply currents within 0.15 %, and
+       codes at tt takes 21 CPU-minutes.
+   * - 25
+     - In the merged extraction one finger of a device held the whole diffusion area of its
+       net and the others none, which counts area twice. Magic's own merge kept the first
+       finger's area times m, which loses the wider outer stripes.
+     - Hierarchical extraction assigns shared diffusion to one finger.
+     - The array is flattened before extraction, and each merged device takes the mean area and
+       perimeter of its fingers.
+   * - 26
+     - A capacitance threshold of 0.05 fF in the extraction moved the VDDD power by 0.5 %.
+     - Many small couplings to the driver node add up.
+     - The threshold is 0.01 fF, which keeps all but 0.3 % of the capacitance.
+   * - 27
+     - The CKI and CKQ branches coupled by 47 fF.
+     - The two Metal3 branches ran 1 um apart for their whole length.
+     - A grounded Metal3 shield runs between them (4.4 fF left), at a cost of about 35 fF of
+       load on each clock.
+   * - 28
+     - Wider supply rails failed DRC (pSD.j, M1.b, M1.d, M2.d).
+     - The wider VSS rail's tap came within 0.3 um of the driver gates, and lone vias left pads
+       under the minimum metal area.
+     - The tap strip is centred in the rail, and the pads grow away from the gate contacts.

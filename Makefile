@@ -107,6 +107,18 @@ pex: netlist cosim layout ## codes at tt on the schematic array and on the extra
 	@$(PYTHON) scripts/tables.py pex build/pex/schematic/spec/codes/tt build/pex/extracted/spec/codes/tt
 
 # ==============================================================================
+# Crossed corners, outside CI
+# ==============================================================================
+
+CROSSED        := ff_hot_low,ss_cold_high,ss_hot_bcs,ff_cold_wcs,sf_hot_low,fs_cold_high
+CROSSED_BENCHES := startup clockpath celllatch pacell ampm reset
+
+.PHONY: crossed
+crossed: netlist cosim layout ## block testbenches at the crossed corners of tb/crossed (JOBS cores)
+	signoff sim tb/crossed/oveiq.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed/oveiq
+	signoff sim tb/crossed/cellarray.toml array --corner $(CROSSED),ss_cold -j $(JOBS) --out build/crossed/cellarray
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 

@@ -155,6 +155,7 @@ class Run:
 
     def efficiency(self, step):
         """Output over supply power in eight whole periods around the load between step - 1 and step."""
+        self.load(step - 1)
         middle = self.load(step)
         start, stop = middle - 4 * PERIOD, middle + 4 * PERIOD
         output = abs(fundamental(self.time, vector(self.waves, "v(load)"), CARRIER, start, stop)) ** 2 / (2 * LOAD_OHMS)

@@ -129,23 +129,25 @@ def test_sharing_rule(code, kept):
 # Fullscale figures from known waveforms
 # ==============================================================================
 
-FULLSCALE = [(63, 0), (63, 0), (63, 0), (0, 63), (0, 63)]
+FULLSCALE = rfdac_measure.read_sequence(ROOT / "tests" / "cases" / "fullscale_sequence.svh")
+SYMBOL = 8 * PERIOD
+FIRST = 1e-9
 
 
 def synthetic_fullscale(amplitude_i, amplitude_q, lag_q_degrees, vdd=1.2, currents=(-8e-3, -4e-3, -2e-3)):
-    symbol = 8 * PERIOD
-    first = 1e-9
-    time = uneven_time(first + 5 * symbol + 6 * PERIOD, 4e-12)
+    steps = len(FULLSCALE)
+    time = uneven_time(FIRST + steps * SYMBOL + 6 * PERIOD, 4e-12)
     waves = {"time": time}
     waves["v(rst_n)"] = vdd * numpy.clip((time - 0.2e-9) / 0.1e-9, 0, 1)
-    symbol_edges = [(first + n * symbol, first + n * symbol + symbol / 2) for n in range(6)]
+    symbol_edges = [(FIRST + n * SYMBOL, FIRST + n * SYMBOL + SYMBOL / 2) for n in range(steps + 1)]
     waves["v(symclk)"] = vdd * square(time, symbol_edges)
-    loads = [first + n * symbol + 4.25 * PERIOD for n in range(6)]
+    loads = [FIRST + n * SYMBOL + 4.25 * PERIOD for n in range(steps + 1)]
     waves["v(xcore.xarray.ld_r3)"] = vdd * square(time, [(load, load + PERIOD / 4) for load in loads])
     omega = 2 * math.pi * CARRIER
     in_phase = amplitude_i * numpy.cos(omega * time + 0.3)
     quadrature = amplitude_q * numpy.cos(omega * time + 0.3 - math.radians(lag_q_degrees))
-    waves["v(load)"] = numpy.where(time < loads[3] + PERIOD / 2, in_phase, quadrature)
+    switch = loads[FULLSCALE.index((0, 63))]
+    waves["v(load)"] = numpy.where(time < switch + PERIOD / 2, in_phase, quadrature)
     for source, current in zip(("vvddpa", "vvddd", "vvddck"), currents):
         waves[f"i({source})"] = numpy.full_like(time, current)
     return waves
@@ -171,7 +173,7 @@ def test_fullscale_swapped_axes_and_amplitudes():
 
 def test_fullscale_without_its_last_load_fails():
     waves = synthetic_fullscale(1.2, 1.1, 90.0)
-    keep = waves["time"] < 1e-9 + 4 * 8 * PERIOD + 6 * PERIOD
+    keep = waves["time"] < FIRST + (len(FULLSCALE) - 1) * SYMBOL + 6 * PERIOD
     waves = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(MeasureError):
         rfdac_measure.fullscale(rfdac_measure.Run(waves, FULLSCALE, 1.2))
@@ -183,15 +185,16 @@ def drop_strobes(waves, start, stop):
     return waves
 
 
-def test_first_symbol_without_a_load_is_skipped():
-    waves = drop_strobes(synthetic_fullscale(1.2, 1.1, 90.0), 0, 1e-9 + 8 * PERIOD)
+def test_efficiency_window_after_an_unloaded_first_symbol_fails():
+    waves = drop_strobes(synthetic_fullscale(1.2, 1.1, 90.0), 0, FIRST + SYMBOL)
     run = rfdac_measure.Run(waves, FULLSCALE, 1.2)
     assert run.loads[0] is None
-    assert rfdac_measure.fullscale(run)["phase_iq_deg"] == pytest.approx(90.0, abs=0.2)
+    with pytest.raises(MeasureError):
+        rfdac_measure.fullscale(run)
 
 
 def test_later_symbol_without_a_load_fails():
-    waves = drop_strobes(synthetic_fullscale(1.2, 1.1, 90.0), 1e-9 + 8 * PERIOD, 1e-9 + 16 * PERIOD)
+    waves = drop_strobes(synthetic_fullscale(1.2, 1.1, 90.0), FIRST + SYMBOL, FIRST + 2 * SYMBOL)
     with pytest.raises(MeasureError):
         rfdac_measure.Run(waves, FULLSCALE, 1.2)
 

@@ -6,9 +6,9 @@
 * One slice: I and Q enable latches and the unit cell
 * ==============================================================================
 
-.subckt dacslice ENI ENQ CKI CKQ LD TOP VDDPA VDDD VDDCK VSS
-xlatch_i ENI LD CKI eni_gated VDDCK VSS celllatch
-xlatch_q ENQ LD CKQ enq_gated VDDCK VSS celllatch
+.subckt dacslice ENI ENQ CKI CKQ LD RST_N TOP VDDPA VDDD VDDCK VSS
+xlatch_i ENI LD CKI RST_N eni_gated VDDCK VSS celllatch
+xlatch_q ENQ LD CKQ RST_N enq_gated VDDCK VSS celllatch
 xcell eni_gated CKI enq_gated CKQ TOP VDDPA VDDD VSS pacell
 .ends dacslice
 
@@ -31,7 +31,7 @@ xcell eni_gated CKI enq_gated CKQ TOP VDDPA VDDD VSS pacell
 + ENQ36 ENQ37 ENQ38 ENQ39 ENQ40 ENQ41 ENQ42 ENQ43 ENQ44
 + ENQ45 ENQ46 ENQ47 ENQ48 ENQ49 ENQ50 ENQ51 ENQ52 ENQ53
 + ENQ54 ENQ55 ENQ56 ENQ57 ENQ58 ENQ59 ENQ60 ENQ61 ENQ62
-+ CKI CKQ LD RFOUT VDDPA VDDD VDDCK VSS
++ CKI CKQ LD RST_N RFOUT VDDPA VDDD VDDCK VSS
 
 * Spines, driven from the array centre (row 3)
 xspine_i CKI cki_r3 VDDCK VSS spine
@@ -232,69 +232,69 @@ cw_rfout RFOUT VSS 100f
 
 * Unit cells; logical cell k at (row, column), spread about the centre so that
 * a linear gradient cancels in every thermometer code
-xslice0 ENI0 ENQ0 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 4
-xslice1 ENI1 ENQ1 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 4
-xslice2 ENI2 ENQ2 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 4
-xslice3 ENI3 ENQ3 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 4
-xslice4 ENI4 ENQ4 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 4
-xslice5 ENI5 ENQ5 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 4
-xslice6 ENI6 ENQ6 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 4
-xslice7 ENI7 ENQ7 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 3
-xslice8 ENI8 ENQ8 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 3
-xslice9 ENI9 ENQ9 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 3
-xslice10 ENI10 ENQ10 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 3
-xslice11 ENI11 ENQ11 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 3
-xslice12 ENI12 ENQ12 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 3
-xslice13 ENI13 ENQ13 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 3
-xslice14 ENI14 ENQ14 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 5
-xslice15 ENI15 ENQ15 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 5
-xslice16 ENI16 ENQ16 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 5
-xslice17 ENI17 ENQ17 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 5
-xslice18 ENI18 ENQ18 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 5
-xslice19 ENI19 ENQ19 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 5
-xslice20 ENI20 ENQ20 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 5
-xslice21 ENI21 ENQ21 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 2
-xslice22 ENI22 ENQ22 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 2
-xslice23 ENI23 ENQ23 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 2
-xslice24 ENI24 ENQ24 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 2
-xslice25 ENI25 ENQ25 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 2
-xslice26 ENI26 ENQ26 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 2
-xslice27 ENI27 ENQ27 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 2
-xslice28 ENI28 ENQ28 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 6
-xslice29 ENI29 ENQ29 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 6
-xslice30 ENI30 ENQ30 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 6
-xslice31 ENI31 ENQ31 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 6
-xslice32 ENI32 ENQ32 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 6
-xslice33 ENI33 ENQ33 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 6
-xslice34 ENI34 ENQ34 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 6
-xslice35 ENI35 ENQ35 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 1
-xslice36 ENI36 ENQ36 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 1
-xslice37 ENI37 ENQ37 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 1
-xslice38 ENI38 ENQ38 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 1
-xslice39 ENI39 ENQ39 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 1
-xslice40 ENI40 ENQ40 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 1
-xslice41 ENI41 ENQ41 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 1
-xslice42 ENI42 ENQ42 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 7
-xslice43 ENI43 ENQ43 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 7
-xslice44 ENI44 ENQ44 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 7
-xslice45 ENI45 ENQ45 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 7
-xslice46 ENI46 ENQ46 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 7
-xslice47 ENI47 ENQ47 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 7
-xslice48 ENI48 ENQ48 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 7
-xslice49 ENI49 ENQ49 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 0
-xslice50 ENI50 ENQ50 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 0
-xslice51 ENI51 ENQ51 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 0
-xslice52 ENI52 ENQ52 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 0
-xslice53 ENI53 ENQ53 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 0
-xslice54 ENI54 ENQ54 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 0
-xslice55 ENI55 ENQ55 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 0
-xslice56 ENI56 ENQ56 cki_r3 ckq_r3 ld_r3 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 8
-xslice57 ENI57 ENQ57 cki_r2 ckq_r2 ld_r2 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 8
-xslice58 ENI58 ENQ58 cki_r4 ckq_r4 ld_r4 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 8
-xslice59 ENI59 ENQ59 cki_r1 ckq_r1 ld_r1 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 8
-xslice60 ENI60 ENQ60 cki_r5 ckq_r5 ld_r5 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 8
-xslice61 ENI61 ENQ61 cki_r0 ckq_r0 ld_r0 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 8
-xslice62 ENI62 ENQ62 cki_r6 ckq_r6 ld_r6 RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 8
+xslice0 ENI0 ENQ0 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 4
+xslice1 ENI1 ENQ1 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 4
+xslice2 ENI2 ENQ2 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 4
+xslice3 ENI3 ENQ3 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 4
+xslice4 ENI4 ENQ4 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 4
+xslice5 ENI5 ENQ5 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 4
+xslice6 ENI6 ENQ6 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 4
+xslice7 ENI7 ENQ7 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 3
+xslice8 ENI8 ENQ8 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 3
+xslice9 ENI9 ENQ9 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 3
+xslice10 ENI10 ENQ10 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 3
+xslice11 ENI11 ENQ11 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 3
+xslice12 ENI12 ENQ12 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 3
+xslice13 ENI13 ENQ13 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 3
+xslice14 ENI14 ENQ14 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 5
+xslice15 ENI15 ENQ15 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 5
+xslice16 ENI16 ENQ16 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 5
+xslice17 ENI17 ENQ17 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 5
+xslice18 ENI18 ENQ18 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 5
+xslice19 ENI19 ENQ19 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 5
+xslice20 ENI20 ENQ20 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 5
+xslice21 ENI21 ENQ21 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 2
+xslice22 ENI22 ENQ22 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 2
+xslice23 ENI23 ENQ23 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 2
+xslice24 ENI24 ENQ24 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 2
+xslice25 ENI25 ENQ25 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 2
+xslice26 ENI26 ENQ26 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 2
+xslice27 ENI27 ENQ27 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 2
+xslice28 ENI28 ENQ28 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 6
+xslice29 ENI29 ENQ29 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 6
+xslice30 ENI30 ENQ30 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 6
+xslice31 ENI31 ENQ31 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 6
+xslice32 ENI32 ENQ32 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 6
+xslice33 ENI33 ENQ33 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 6
+xslice34 ENI34 ENQ34 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 6
+xslice35 ENI35 ENQ35 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 1
+xslice36 ENI36 ENQ36 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 1
+xslice37 ENI37 ENQ37 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 1
+xslice38 ENI38 ENQ38 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 1
+xslice39 ENI39 ENQ39 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 1
+xslice40 ENI40 ENQ40 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 1
+xslice41 ENI41 ENQ41 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 1
+xslice42 ENI42 ENQ42 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 7
+xslice43 ENI43 ENQ43 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 7
+xslice44 ENI44 ENQ44 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 7
+xslice45 ENI45 ENQ45 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 7
+xslice46 ENI46 ENQ46 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 7
+xslice47 ENI47 ENQ47 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 7
+xslice48 ENI48 ENQ48 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 7
+xslice49 ENI49 ENQ49 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 0
+xslice50 ENI50 ENQ50 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 0
+xslice51 ENI51 ENQ51 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 0
+xslice52 ENI52 ENQ52 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 0
+xslice53 ENI53 ENQ53 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 0
+xslice54 ENI54 ENQ54 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 0
+xslice55 ENI55 ENQ55 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 0
+xslice56 ENI56 ENQ56 cki_r3 ckq_r3 ld_r3 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 3 column 8
+xslice57 ENI57 ENQ57 cki_r2 ckq_r2 ld_r2 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 2 column 8
+xslice58 ENI58 ENQ58 cki_r4 ckq_r4 ld_r4 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 4 column 8
+xslice59 ENI59 ENQ59 cki_r1 ckq_r1 ld_r1 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 1 column 8
+xslice60 ENI60 ENQ60 cki_r5 ckq_r5 ld_r5 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 5 column 8
+xslice61 ENI61 ENQ61 cki_r0 ckq_r0 ld_r0 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 0 column 8
+xslice62 ENI62 ENQ62 cki_r6 ckq_r6 ld_r6 RST_N RFOUT VDDPA VDDD VDDCK VSS dacslice ; row 6 column 8
 
 * Dummy unit capacitors at both ends of each row, plates grounded, so that every
 * active capacitor sees the same neighbours

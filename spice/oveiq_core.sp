@@ -4,7 +4,7 @@
 
 .include dacarray.sp
 
-.subckt oveiq_core CKP CKN SGNI SGNQ
+.subckt oveiq_core CKP CKN SGNI SGNQ RST_N
 + ENI0 ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENI7 ENI8
 + ENI9 ENI10 ENI11 ENI12 ENI13 ENI14 ENI15 ENI16 ENI17
 + ENI18 ENI19 ENI20 ENI21 ENI22 ENI23 ENI24 ENI25 ENI26
@@ -26,11 +26,11 @@ xdivider CKP CKN ph0 ph90 ph180 ph270 VDDCK VSS quaddiv
 
 * Symbol clock and the load strobe, one pulse a symbol in the quarter in which
 * both axis clocks are high; it loads the signs and, through its spine, every cell
-xstrobes ph0 ckxi ckxq SYMCLK ld VDDCK VSS symgen
+xstrobes ph0 ckxi ckxq RST_N SYMCLK ld VDDCK VSS symgen
 
 * Sign selectors
-xselect_i ph0 ph180 SGNI ld ckxi VDDCK VSS signsel
-xselect_q ph90 ph270 SGNQ ld ckxq VDDCK VSS signsel
+xselect_i ph0 ph180 SGNI ld RST_N ckxi VDDCK VSS signsel
+xselect_q ph90 ph270 SGNQ ld RST_N ckxq VDDCK VSS signsel
 
 * Array
 xarray
@@ -48,6 +48,6 @@ xarray
 + ENQ36 ENQ37 ENQ38 ENQ39 ENQ40 ENQ41 ENQ42 ENQ43 ENQ44
 + ENQ45 ENQ46 ENQ47 ENQ48 ENQ49 ENQ50 ENQ51 ENQ52 ENQ53
 + ENQ54 ENQ55 ENQ56 ENQ57 ENQ58 ENQ59 ENQ60 ENQ61 ENQ62
-+ ckxi ckxq ld RFOUT VDDPA VDDD VDDCK VSS dacarray
++ ckxi ckxq ld RST_N RFOUT VDDPA VDDD VDDCK VSS dacarray
 
 .ends oveiq_core

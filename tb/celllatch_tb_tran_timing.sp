@@ -1,7 +1,5 @@
-* celllatch timing testbench
-*-------------------------------------------------------------------------------
-* celllatch_tb_tran_timing.sp : CK-to-EN delay, settle margin and clock load
-*-------------------------------------------------------------------------------
+* celllatch_tb_tran_timing.sp : strobe to enable timing, clock load and reset
+* ------------------------------------------------------------------------------
 
 .param per     = '1/900e6'
 .param tfirst  = 0.2n
@@ -9,157 +7,198 @@
 .param rclk    = 50
 .param rdata   = 2k
 .param cwire   = 30f
-.param ldwidth = 150p
+.param ldlate  = 150p
+.param ldwidth = 300p
 .param cen     = 3f
+.param treset  = '0.2n + 13.5*per'
 
-*-------------------------------------------------------------------------------
+* ==============================================================================
 * Supply
-*-------------------------------------------------------------------------------
+* ==============================================================================
+
 VDD    vdd  0  {vdd}
 
-*-------------------------------------------------------------------------------
+* ==============================================================================
 * Stimulus
-*-------------------------------------------------------------------------------
-* CK is high in the first half of each period. LD is strobed every fourth
-* period, a quarter period after CK rises, which places it in the quarter where
-* both axis clocks are high. The first strobe only sets a known state.
-VCK    ck_src  0  PULSE(0 {vdd} {tfirst} {tedge} {tedge} {per/2-tedge} {per})
-RCK    ck_src  ck  {rclk}
-VLD    ld_src  0  PULSE(0 {vdd} {tfirst+0.25*per-tedge/2} {tedge} {tedge} {ldwidth-tedge} {4*per})
-RLD    ld_src  ld  {rclk}
+* ==============================================================================
 
-* D rises before the second strobe and falls before the third. Both edges
-* fall in a CK-low interval with LD low, so any leak through the retiming
-* latch would reach EN at once.
-VD     d_src  0  PULSE(0 {vdd} {tfirst+2.6*per} {tedge} {tedge} {4*per-tedge} {20*per})
+* CKI is high in the first half of each period and CKQ a quarter period later.
+* LD is strobed every fourth period, 150 ps into the quarter in which both are
+* high, and is 300 ps wide, so it outlasts CKI high by 172 ps, as a late strobe
+* does at the far rows of the array. The first strobe loads the reset state.
+VCKI   cki_src 0 PULSE(0 {vdd} {tfirst} {tedge} {tedge} {per/2-tedge} {per})
+RCKI   cki_src cki {rclk}
+VCKQ   ckq_src 0 PULSE(0 {vdd} {tfirst+per/4} {tedge} {tedge} {per/2-tedge} {per})
+RCKQ   ckq_src ckq {rclk}
+VLD    ld_src  0 PULSE(0 {vdd} {tfirst+per/4+ldlate} {tedge} {tedge} {ldwidth-tedge} {4*per})
+RLD    ld_src  ld {rclk}
+
+* D rises before the second strobe and falls before the third, each in a low
+* quarter of both clocks, so any leak through the retiming latch reaches EN at once.
+* D rises again before the fourth strobe, and reset then clears both enables.
+VD     d_src  0  PWL(0 0 {tfirst+2.6*per} 0 {tfirst+2.6*per+tedge} {vdd} {tfirst+6.6*per} {vdd}
++ {tfirst+6.6*per+tedge} 0 {tfirst+10.1*per} 0 {tfirst+10.1*per+tedge} {vdd})
 RD     d_src  d  {rdata}
 CD     d  0  {cwire}
+VRST   rst_src 0 PWL(0 0 {tfirst} 0 {tfirst+tedge} {vdd} {treset} {vdd} {treset+tedge} 0)
+RRST   rst_src rst_n {rdata}
 
-*-------------------------------------------------------------------------------
-* Cell under test and load
-*-------------------------------------------------------------------------------
-X1     d ld ck en vdd 0 celllatch
+* ==============================================================================
+* Cells of one slice and their enable loads
+* ==============================================================================
+
+X1     d ld cki rst_n eni vdd 0 celllatch
+X2     d ld ckq rst_n enq vdd 0 celllatch
 * one pacell enable input (1 fF) and its wire (2 fF)
-CEN    en 0 {cen}
+CENI   eni 0 {cen}
+CENQ   enq 0 {cen}
 
-*-------------------------------------------------------------------------------
-* Analysis
-*-------------------------------------------------------------------------------
 .option method=gear
-.tran 5p {tfirst+10*per}
+.tran 5p {tfirst+15.5*per}
 .csparam period={per}
 .csparam tstart={tfirst}
 .csparam vsupply={vdd}
 .csparam width={ldwidth}
-.save v(ck) v(ld) v(d) v(en) i(vck) i(vld) i(vdd)
+.csparam treset={treset}
+.save v(cki) v(ckq) v(ld) v(d) v(eni) v(enq) v(rst_n) i(vcki) i(vld) i(vdd)
 
 .control
 set num_threads=1
 run
 
-let fail  = 0
+let failures = 0
 let vhalf = vsupply/2
 let vtop  = 0.9*vsupply
 let vbot  = 0.1*vsupply
 
 * ==============================================================================
-* Edges of the two timed loads
+* Strobe, enable and clock edges of the two timed loads, each cell
 * ==============================================================================
-let tldr = 0
-let tldf = 0
+
+let tldr = -1
+let tldf = -1
 meas tran tldr when v(ld)=vhalf rise=2
 meas tran tldf when v(ld)=vhalf rise=3
-let tckfr = 0
-let tckff = 0
-meas tran tckfr when v(ck)=vhalf fall=1 td=tldr
-meas tran tckff when v(ck)=vhalf fall=1 td=tldf
-let tckrr = 0
-let tckrf = 0
-meas tran tckrr when v(ck)=vhalf rise=1 td=tckfr
-meas tran tckrf when v(ck)=vhalf rise=1 td=tckff
-if tldr <= 0 | tldf <= 0 | tckfr <= 0 | tckff <= 0 | tckrr <= 0 | tckrf <= 0
-  echo "error: strobe or clock edge not found"
-  let fail = 1
+if tldr < 0 | tldf < 0
+  echo "error: strobe not found"
+  quit 1
 end
 
-* ==============================================================================
-* EN delay and settle margin
-* ==============================================================================
-let tenr  = 0
-let tenf  = 0
-let tsetr = 0
-let tsetf = 0
-meas tran tenr when v(en)=vhalf rise=1 td=tldr
-meas tran tenf when v(en)=vhalf fall=1 td=tldf
-meas tran tsetr when v(en)=vtop rise=1 td=tldr
-meas tran tsetf when v(en)=vbot fall=1 td=tldf
-if tenr <= 0 | tenf <= 0 | tsetr <= 0 | tsetf <= 0
-  echo "error: EN edge not found"
-  let fail = 1
-end
+let en_delay = 0
+let en_settle = period
+let reset_clear_ps = 0
+foreach axis i q
+  * Clock edges after each strobe: the fall that opens the gating latch and the
+  * rise that ends its settling time
+  let tfr = -1
+  let tff = -1
+  let trr = -1
+  let trf = -1
+  meas tran tfr when v(ck$axis)=vhalf fall=1 td=tldr
+  meas tran tff when v(ck$axis)=vhalf fall=1 td=tldf
+  meas tran trr when v(ck$axis)=vhalf rise=1 td=tfr
+  meas tran trf when v(ck$axis)=vhalf rise=1 td=tff
+  let tenr = -1
+  let tenf = -1
+  let tsetr = -1
+  let tsetf = -1
+  meas tran tenr when v(en$axis)=vhalf rise=1 td=tldr
+  meas tran tenf when v(en$axis)=vhalf fall=1 td=tldf
+  meas tran tsetr when v(en$axis)=vtop rise=1 td=tldr
+  meas tran tsetf when v(en$axis)=vbot fall=1 td=tldf
+  if tfr < 0 | tff < 0 | trr < 0 | trf < 0 | tenr < 0 | tenf < 0 | tsetr < 0 | tsetf < 0
+    echo "error: clock or enable edge not found, cell $axis"
+    quit 1
+  end
 
-* EN must not move before CK falls, because the gating latch is opaque then
-if tenr < tckfr | tenf < tckff
-  echo "error: EN changed while CK was high"
-  let fail = 1
-end
+  * EN may move only once its own clock has fallen
+  if tenr < tfr | tenf < tff
+    let failures = failures + 1
+  end
+  if tenr - tfr > en_delay
+    let en_delay = tenr - tfr
+  end
+  if tenf - tff > en_delay
+    let en_delay = tenf - tff
+  end
+  if trr - tsetr < en_settle
+    let en_settle = trr - tsetr
+  end
+  if trf - tsetf < en_settle
+    let en_settle = trf - tsetf
+  end
 
-let en_delay_rise_ps = 1e12*(tenr - tckfr)
-let en_delay_fall_ps = 1e12*(tenf - tckff)
-let en_delay_ps = en_delay_rise_ps
-if en_delay_fall_ps > en_delay_ps
-  let en_delay_ps = en_delay_fall_ps
-end
-let en_settle_rise_ps = 1e12*(tckrr - tsetr)
-let en_settle_fall_ps = 1e12*(tckrf - tsetf)
-let en_settle_margin_ps = en_settle_rise_ps
-if en_settle_fall_ps < en_settle_margin_ps
-  let en_settle_margin_ps = en_settle_fall_ps
-end
+  * EN holds its value between the loads
+  let lowmax = -1
+  let highmin = -1
+  let t0 = tstart + period
+  meas tran lowmax max v(en$axis) from=$&t0 to=$&tldr
+  meas tran highmin min v(en$axis) from=$&trr to=$&tldf
+  if lowmax < 0 | highmin < 0
+    echo "error: hold window not found, cell $axis"
+    quit 1
+  end
+  if lowmax > vbot | highmin < vtop
+    let failures = failures + 1
+  end
 
-* ==============================================================================
-* Hold between loads
-* ==============================================================================
-* The windows span D edges and every CK edge between the strobes.
-let enlowmax  = -1
-let enhighmin = -1
-let enlastmax = -1
-meas tran enlowmax max v(en) from=tstart+period to=tldr
-meas tran enhighmin min v(en) from=tckrr to=tldf
-meas tran enlastmax max v(en) from=tckrf to=tstart+10*period
-if enlowmax < 0 | enhighmin < 0 | enlastmax < 0
-  echo "error: hold window not found"
-  let fail = 1
+  * Reset clears a high EN within one period and keeps it low to the end
+  let enreset = -1
+  meas tran enreset find v(en$axis) at=treset
+  let tclear = -1
+  meas tran tclear when v(en$axis)=vbot fall=1 td=treset
+  if enreset < vtop | tclear < 0
+    let failures = failures + 1
+  else
+    if tclear - treset > period
+      let failures = failures + 1
+    end
+    let clearmax = -1
+    let tafter = tclear + 20e-12
+    let tend = tstart + 15.5*period
+    meas tran clearmax max v(en$axis) from=$&tafter to=$&tend
+    if clearmax > vbot
+      let failures = failures + 1
+    end
+    if 1e12*(tclear - treset) > reset_clear_ps
+      let reset_clear_ps = 1e12*(tclear - treset)
+    end
+  end
 end
-if enlowmax > vbot | enhighmin < vtop | enlastmax > vbot
-  echo "error: EN lost its value between loads"
-  let fail = 1
-end
+let en_delay_ps = 1e12*en_delay
+let en_settle_margin_ps = 1e12*en_settle
 
 * ==============================================================================
 * Input charge and clock energy
 * ==============================================================================
-* CK edges in quiet periods, with EN low (rise 3) and with EN high (rise 7)
-let tcklow  = 0
-let tckhigh = 0
-meas tran tcklow when v(ck)=vhalf rise=3
-meas tran tckhigh when v(ck)=vhalf rise=7
+
+* Quiet periods with EN low (CKI rise 3) and with EN high (CKI rise 7); LD loads
+* both cells and each period holds one clock edge pair of each, so the charges
+* are halved for one cell
+let tcklow  = -1
+let tckhigh = -1
+meas tran tcklow when v(cki)=vhalf rise=3
+meas tran tckhigh when v(cki)=vhalf rise=7
+if tcklow < 0 | tckhigh < 0
+  echo "error: quiet clock edges not found"
+  quit 1
+end
 let qck = 0
-meas tran qck integ i(vck) from=tckhigh-period/4 to=tckhigh+period/4
+meas tran qck integ i(vcki) from=tckhigh-period/4 to=tckhigh+period/4
 let qld = 0
 meas tran qld integ i(vld) from=tldr-period/8 to=tldr+width/2
 let qvddlow  = 0
 let qvddhigh = 0
 meas tran qvddlow integ i(vdd) from=tcklow-period/2 to=tcklow+period/2
 meas tran qvddhigh integ i(vdd) from=tckhigh-period/2 to=tckhigh+period/2
-if tcklow <= 0 | tckhigh <= 0 | qck >= 0 | qld >= 0 | qvddlow >= 0 | qvddhigh >= 0
+if qck >= 0 | qld >= 0 | qvddlow >= 0 | qvddhigh >= 0
   echo "error: input charge or supply charge not found"
-  let fail = 1
+  quit 1
 end
 let ck_cap_ff = 1e15*abs(qck)/vsupply
-let ld_cap_ff = 1e15*abs(qld)/vsupply
-let ck_energy_low_fj  = 1e15*vsupply*abs(qvddlow)
-let ck_energy_high_fj = 1e15*vsupply*abs(qvddhigh)
+let ld_cap_ff = 1e15*abs(qld)/vsupply/2
+let ck_energy_low_fj  = 1e15*vsupply*abs(qvddlow)/2
+let ck_energy_high_fj = 1e15*vsupply*abs(qvddhigh)/2
 let ck_energy_fj = ck_energy_low_fj
 if ck_energy_high_fj > ck_energy_fj
   let ck_energy_fj = ck_energy_high_fj
@@ -168,22 +207,16 @@ end
 * ==============================================================================
 * Results
 * ==============================================================================
+
+echo "failures = $&failures"
 echo "en_delay_ps = $&en_delay_ps"
-echo "en_delay_rise_ps = $&en_delay_rise_ps"
-echo "en_delay_fall_ps = $&en_delay_fall_ps"
 echo "en_settle_margin_ps = $&en_settle_margin_ps"
-echo "en_settle_rise_ps = $&en_settle_rise_ps"
-echo "en_settle_fall_ps = $&en_settle_fall_ps"
+echo "reset_clear_ps = $&reset_clear_ps"
 echo "ck_cap_ff = $&ck_cap_ff"
 echo "ld_cap_ff = $&ld_cap_ff"
 echo "ck_energy_fj = $&ck_energy_fj"
 echo "ck_energy_low_fj = $&ck_energy_low_fj"
 echo "ck_energy_high_fj = $&ck_energy_high_fj"
-if fail > 0
-  echo "result = FAIL"
-else
-  echo "result = PASS"
-end
 .endc
 
 .end

@@ -37,8 +37,10 @@ rckn ckn_source ckn 50
 * Allocator through d_cosim, clocked by the core's SYMCLK
 * ==============================================================================
 
-* Reset is released while the divider starts, before the first SYMCLK edge
+* Reset is released while the divider starts, before the first SYMCLK edge; the
+* core takes it through the same output drive as the allocator's enables
 vreset rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
+rdrive_rst rst_n rst_core {drive}
 
 * SYMCLK loads the logic's clock pin and its route, 20 fF
 csymclk symclk 0 20f
@@ -232,7 +234,7 @@ rdrive_enq62 enq62_drive enq62 {drive}
 * Core, T-match and 50 ohm
 * ==============================================================================
 
-xcore ckp ckn sgni sgnq eni0 eni1 eni2 eni3 eni4 eni5 eni6 eni7 eni8 eni9 eni10 eni11 eni12 eni13
+xcore ckp ckn sgni sgnq rst_core eni0 eni1 eni2 eni3 eni4 eni5 eni6 eni7 eni8 eni9 eni10 eni11 eni12 eni13
 + eni14 eni15 eni16 eni17 eni18 eni19 eni20 eni21 eni22 eni23 eni24 eni25 eni26 eni27 eni28 eni29
 + eni30 eni31 eni32 eni33 eni34 eni35 eni36 eni37 eni38 eni39 eni40 eni41 eni42 eni43 eni44 eni45
 + eni46 eni47 eni48 eni49 eni50 eni51 eni52 eni53 eni54 eni55 eni56 eni57 eni58 eni59 eni60 eni61

@@ -23,13 +23,15 @@ rckn    ckn_src ckn 50
 * ==============================================================================
 xquaddiv ckp ckn ph0 ph90 ph180 ph270 supply 0 quaddiv
 
-* Both sign selectors with positive signs, the strobe generator and the spine inputs
+* Both sign selectors with positive signs and reset released, the strobe generator
+* and the spine inputs
 vsign    sign     0 0
 rsign_i  sign sgni  2k
 rsign_q  sign sgnq  2k
-xselect_i ph0  ph180 sgni ld ckxi supply 0 signsel
-xselect_q ph90 ph270 sgnq ld ckxq supply 0 signsel
-xstrobes  ph0 ckxi ckxq symclk ld supply 0 symgen
+rreset   supply rst_n 2k
+xselect_i ph0  ph180 sgni ld rst_n ckxi supply 0 signsel
+xselect_q ph90 ph270 sgnq ld rst_n ckxq supply 0 signsel
+xstrobes  ph0 ckxi ckxq rst_n symclk ld supply 0 symgen
 csymclk   symclk 0 20f
 xspine_i  ckxi cki supply 0 spine
 xspine_q  ckxq ckq supply 0 spine

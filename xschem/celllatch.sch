@@ -8,16 +8,25 @@ T {celllatch.sch : LD retiming latch and CK gating latch} -700 -760 0 0 0.5 0.5 
 C {ipin.sym} -700 -560 0 0 {name=p1 lab=D}
 C {ipin.sym} -700 -500 0 0 {name=p2 lab=LD}
 C {ipin.sym} -700 -440 0 0 {name=p3 lab=CK}
-C {opin.sym} -700 -380 0 0 {name=p4 lab=EN}
-C {iopin.sym} -700 -320 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -700 -260 0 0 {name=p6 lab=VSS}
-T {LD  CK  | S1     QB1     S2     EN
-1   1   | D      not D   held   held
-0   1   | held   held    held   held
-0   0   | held   held    not D  D
-1   0   | not allowed} -700 -140 0 0 0.25 0.25 {}
+C {ipin.sym} -700 -380 0 0 {name=p4 lab=RST_N}
+C {opin.sym} -700 -320 0 0 {name=p5 lab=EN}
+C {iopin.sym} -700 -260 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -700 -200 0 0 {name=p7 lab=VSS}
+T {RST_N  LD  CK  | S1     QB1     S2     EN
+1      1   1   | D      not D   held   held
+1      0   1   | held   held    held   held
+1      0   0   | held   held    not S1 S1
+1      1   0   | D      not D   not D  D
+0      x   0   | 0      1       1      0
+
+LD high with CK low occurs in the array where the strobe
+outlasts the both-high quarter at a cell; both latches are
+then open and D reaches EN while the axis clock is low.
+Reset needs CK low, which both sign selectors give while
+RST_N is low.} -700 -100 0 0 0.25 0.25 {}
 T {Retiming latch, transparent while LD is high} -300 -560 0 0 0.35 0.35 {}
 T {Gating latch, transparent while CK is low} -300 -60 0 0 0.35 0.35 {}
+T {Reset} -300 440 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -420 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -50,14 +59,14 @@ C {lab_pin.sym} 800 -420 0 0 {name=l14 lab=LDB}
 C {lab_pin.sym} 840 -390 0 1 {name=l15 lab=S1}
 C {lab_pin.sym} 840 -420 0 1 {name=l16 lab=VDD}
 T {M4: writes S1 high against M7, sets minimum LD} 760 -375 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -180 -230 0 1 {name=l17 lab=QB1}
 C {lab_pin.sym} -220 -200 0 0 {name=l18 lab=S1}
-C {lab_pin.sym} -180 -170 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} -180 -170 0 1 {name=l19 lab=QB1_X}
 C {lab_pin.sym} -180 -200 0 1 {name=l20 lab=VSS}
-T {M5: QB1 fall releases M7 quickly} -260 -155 0 0 0.18 0.18 {}
+T {M5: QB1 fall releases M7 quickly; NAND with M17} -260 -155 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -200 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
@@ -146,3 +155,19 @@ C {lab_pin.sym} 800 300 0 0 {name=l62 lab=EN}
 C {lab_pin.sym} 840 330 0 1 {name=l63 lab=S2}
 C {lab_pin.sym} 840 300 0 1 {name=l64 lab=VDD}
 T {M16: keeper, weak against M5 and M11} 760 345 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 520 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} -180 490 0 1 {name=l65 lab=QB1_X}
+C {lab_pin.sym} -220 520 0 0 {name=l66 lab=RST_N}
+C {lab_pin.sym} -180 550 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} -180 520 0 1 {name=l68 lab=VSS}
+T {M17: NAND with M5, open in reset} -260 565 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 520 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 160 490 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 120 520 0 0 {name=l70 lab=RST_N}
+C {lab_pin.sym} 160 550 0 1 {name=l71 lab=QB1}
+C {lab_pin.sym} 160 520 0 1 {name=l72 lab=VDD}
+T {M18: holds QB1 high in reset, so EN clears} 80 565 0 0 0.18 0.18 {}

@@ -142,7 +142,8 @@ foreach axis i q
     let failures = failures + 1
   end
 
-  * Reset clears a high EN within one period and keeps it low to the end
+  * Reset clears a high EN within two periods and keeps it low to the end; the
+  * gating latch passes the cleared value in the next CK low half
   let enreset = -1
   meas tran enreset find v(en$axis) at=treset
   let tclear = -1
@@ -150,7 +151,7 @@ foreach axis i q
   if enreset < vtop | tclear < 0
     let failures = failures + 1
   else
-    if tclear - treset > period
+    if tclear - treset > 2*period
       let failures = failures + 1
     end
     let clearmax = -1

@@ -176,7 +176,7 @@ ceni6 eni6 0 27f
 cenq6 enq6 0 27f
 
 .option method=gear
-.tran 5p 11n
+.tran 5p 12n
 
 * ==============================================================================
 * Measurement
@@ -187,6 +187,7 @@ set num_threads=1
 save v(ph0) v(ph90) v(ph180) v(ph270) v(ckxi) v(ckxq) v(ld) v(rst_n)
 save v(cki_r0) v(cki_r3) v(cki_r6) v(ckq_r0) v(ckq_r3) v(ckq_r6) v(ld_r0) v(ld_r3) v(ld_r6)
 save v(xdivider.ck) v(xdivider.ckb) v(xdivider.q1) v(xdivider.q1b) v(xdivider.q2) v(xdivider.q2b)
+save v(xselect_i.ena) v(xselect_i.enb) v(xselect_q.ena) v(xselect_q.enb)
 save i(vdivider) i(vstrobe) i(vselectors) i(vspines) i(vldspine) i(vlatches)
 run
 
@@ -212,7 +213,7 @@ end
 let start_pos = tstrobe - (windows + 0.5)*period
 let start_neg = tstrobe + 1.25*period
 let tlast = start_neg + (windows + 1)*period
-if tlast > 11e-9
+if tlast > 12e-9
   echo "error: the run ends inside the second window"
   quit 1
 end
@@ -438,10 +439,43 @@ end
 let rest_i_periods = rest_cki_r3
 let rest_q_periods = rest_ckq_r3
 
+* Sign change inside each selector: the leaving gate must close before the first
+* phase edge it blocks, and the arriving gate open before its first pulse
+let sign_margin = period
+let tldsource = -1
+meas tran tldsource when v(ld)=$&vmid rise=1 td=$&release
+foreach select i q
+  set phasea = ph0
+  set phaseb = ph180
+  strcmp axis $select q
+  if $axis = 0
+    set phasea = ph90
+    set phaseb = ph270
+  end
+  let tblocked = -1
+  let tclose = -1
+  let tfirst = -1
+  let topen = -1
+  meas tran tblocked when v($phasea)=$&vmid rise=1 td=$&tldsource
+  meas tran tclose when v(xselect_{$select}.ena)=$&vmid fall=1 td=$&tldsource
+  meas tran tfirst when v($phaseb)=$&vmid rise=1 td=$&tblocked
+  meas tran topen when v(xselect_{$select}.enb)=$&vmid rise=1 td=$&tldsource
+  if tldsource < 0 | tblocked < 0 | tclose < 0 | tfirst < 0 | topen < 0
+    let lost = lost + 1
+  end
+  if tblocked - tclose < sign_margin
+    let sign_margin = tblocked - tclose
+  end
+  if tfirst - topen < sign_margin
+    let sign_margin = tfirst - topen
+  end
+end
+let sign_margin_ps = 1e12*sign_margin
+
 * Axis clock pulses at the rows more than 20 ps short of T/2, from the start of the
 * first window to the last pulse that ends inside the run
 let cut_pulses = 0
-let tend = 11e-9 - period
+let tend = 12e-9 - period
 foreach node cki_r0 cki_r3 cki_r6 ckq_r0 ckq_r3 ckq_r6
   let tnext = start_pos
   while tnext < tend
@@ -511,6 +545,7 @@ echo "ld_delay_ps = $&ld_delay_ps"
 echo "rest_i_periods = $&rest_i_periods"
 echo "rest_q_periods = $&rest_q_periods"
 echo "cut_pulses = $&cut_pulses"
+echo "sign_margin_ps = $&sign_margin_ps"
 foreach combination pos_pos neg_neg pos_neg neg_pos
   foreach stage divider selector spine row0 row6 rise fall
     let value = phase_{$combination}_{$stage}_deg

@@ -59,14 +59,14 @@ C {lab_pin.sym} 800 -420 0 0 {name=l14 lab=LDB}
 C {lab_pin.sym} 840 -390 0 1 {name=l15 lab=S1}
 C {lab_pin.sym} 840 -420 0 1 {name=l16 lab=VDD}
 T {M4: writes S1 high against M7, sets minimum LD} 760 -375 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} -180 -230 0 1 {name=l17 lab=QB1}
 C {lab_pin.sym} -220 -200 0 0 {name=l18 lab=S1}
 C {lab_pin.sym} -180 -170 0 1 {name=l19 lab=QB1_X}
 C {lab_pin.sym} -180 -200 0 1 {name=l20 lab=VSS}
-T {M5: QB1 fall releases M7 quickly; NAND with M17} -260 -155 0 0 0.18 0.18 {}
+T {M5: with M17, QB1 falls fast enough for the late strobe} -260 -155 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -200 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
@@ -99,9 +99,9 @@ C {lab_pin.sym} -220 80 0 0 {name=l34 lab=CK}
 C {lab_pin.sym} -180 110 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} -180 80 0 1 {name=l36 lab=VSS}
 T {M9: minimum, CK load} -260 125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 80 0 0 {name=M10 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 160 50 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 120 80 0 0 {name=l38 lab=CK}
 C {lab_pin.sym} 160 110 0 1 {name=l39 lab=CKB}
@@ -115,14 +115,14 @@ C {lab_pin.sym} 460 80 0 0 {name=l42 lab=CKB}
 C {lab_pin.sym} 500 110 0 1 {name=l43 lab=S2}
 C {lab_pin.sym} 500 80 0 1 {name=l44 lab=VSS}
 T {M11: writes S2 low against M16} 420 125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 80 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 80 0 0 {name=M12 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 C {lab_pin.sym} 840 50 0 1 {name=l45 lab=QB1}
 C {lab_pin.sym} 800 80 0 0 {name=l46 lab=CK}
 C {lab_pin.sym} 840 110 0 1 {name=l47 lab=S2}
 C {lab_pin.sym} 840 80 0 1 {name=l48 lab=VDD}
-T {M12: writes S2 high against M15, most of CK load} 760 125 0 0 0.18 0.18 {}
+T {M12: writes S2 high against M15; kept small, it loads CK} 760 125 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -155,14 +155,14 @@ C {lab_pin.sym} 800 300 0 0 {name=l62 lab=EN}
 C {lab_pin.sym} 840 330 0 1 {name=l63 lab=S2}
 C {lab_pin.sym} 840 300 0 1 {name=l64 lab=VDD}
 T {M16: keeper, weak against M5 and M11} 760 345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 520 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 520 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} -180 490 0 1 {name=l65 lab=QB1_X}
 C {lab_pin.sym} -220 520 0 0 {name=l66 lab=RST_N}
 C {lab_pin.sym} -180 550 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} -180 520 0 1 {name=l68 lab=VSS}
-T {M17: NAND with M5, open in reset} -260 565 0 0 0.18 0.18 {}
+T {M17: opens the stack in reset} -260 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 520 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}

@@ -16,38 +16,36 @@ C {iopin.sym} -960 -520 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -960 -480 0 0 {name=p8 lab=VSS}
 L 4 -60 -790 680 -790 {}
 T {Sign latch} -60 -780 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -690 0 0 {name=M1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -690 0 0 {name=M1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} 20 -720 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -690 0 0 {name=l2 lab=LD}
 C {lab_pin.sym} 20 -660 0 1 {name=l3 lab=LDN}
 C {lab_pin.sym} 20 -690 0 1 {name=l4 lab=VDD}
-T {fast local LD complement} 150 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {fast local LD complement for the sign path} 150 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=M2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 20 -590 0 1 {name=l5 lab=LDN}
 C {lab_pin.sym} -20 -560 0 0 {name=l6 lab=LD}
 C {lab_pin.sym} 20 -530 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -560 0 1 {name=l8 lab=VSS}
-T {fast local LD complement} 150 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -430 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -430 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 -460 0 1 {name=l9 lab=SX}
 C {lab_pin.sym} -20 -430 0 0 {name=l10 lab=LD}
 C {lab_pin.sym} 20 -400 0 1 {name=l11 lab=SGN}
 C {lab_pin.sym} 20 -430 0 1 {name=l12 lab=VSS}
-T {sign change path speed} 150 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {sign path, settles before the phase edge at ss} 150 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=SGN}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=LDN}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=SX}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=VDD}
-T {sign change path speed} 150 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -170 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
@@ -134,13 +132,14 @@ C {lab_pin.sym} 20 1280 0 1 {name=l57 lab=DA_Y}
 C {lab_pin.sym} -20 1310 0 0 {name=l58 lab=ENBD}
 C {lab_pin.sym} 20 1340 0 1 {name=l59 lab=DA}
 C {lab_pin.sym} 20 1310 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=M16 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 20 1410 0 1 {name=l61 lab=DA}
 C {lab_pin.sym} -20 1440 0 0 {name=l62 lab=SX}
 C {lab_pin.sym} 20 1470 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 20 1440 0 1 {name=l64 lab=VSS}
+T {fast fall closes the leaving gate} 150 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1570 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -178,13 +177,14 @@ C {lab_pin.sym} 20 2060 0 1 {name=l81 lab=DB_Y}
 C {lab_pin.sym} -20 2090 0 0 {name=l82 lab=ENAD}
 C {lab_pin.sym} 20 2120 0 1 {name=l83 lab=DB}
 C {lab_pin.sym} 20 2090 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2220 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2220 0 0 {name=M22 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 20 2190 0 1 {name=l85 lab=DB}
 C {lab_pin.sym} -20 2220 0 0 {name=l86 lab=SN}
 C {lab_pin.sym} 20 2250 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 20 2220 0 1 {name=l88 lab=VSS}
+T {fast fall closes the leaving gate} 150 2210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2350 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -218,23 +218,23 @@ C {lab_pin.sym} 780 -560 0 0 {name=l102 lab=PHA}
 C {lab_pin.sym} 820 -530 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 820 -560 0 1 {name=l104 lab=VSS}
 T {light load on PHA} 950 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -430 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -430 0 0 {name=M27 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 820 -460 0 1 {name=l105 lab=XA}
 C {lab_pin.sym} 780 -430 0 0 {name=l106 lab=PHAN}
 C {lab_pin.sym} 820 -400 0 1 {name=l107 lab=DA}
 C {lab_pin.sym} 820 -430 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M28 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 820 -330 0 1 {name=l109 lab=DA}
 C {lab_pin.sym} 780 -300 0 0 {name=l110 lab=PHA}
 C {lab_pin.sym} 820 -270 0 1 {name=l111 lab=XA}
 C {lab_pin.sym} 820 -300 0 1 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -170 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -170 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 820 -200 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 780 -170 0 0 {name=l114 lab=XA}
 C {lab_pin.sym} 820 -140 0 1 {name=l115 lab=ENAN}
@@ -247,16 +247,16 @@ C {lab_pin.sym} 820 -70 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 780 -40 0 0 {name=l118 lab=RST_N}
 C {lab_pin.sym} 820 -10 0 1 {name=l119 lab=ENAN}
 C {lab_pin.sym} 820 -40 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 90 0 0 {name=M31 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 90 0 0 {name=M31 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 820 60 0 1 {name=l121 lab=ENAN}
 C {lab_pin.sym} 780 90 0 0 {name=l122 lab=XA}
 C {lab_pin.sym} 820 120 0 1 {name=l123 lab=ENAN_X}
 C {lab_pin.sym} 820 90 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=M32 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 820 190 0 1 {name=l125 lab=ENAN_X}
 C {lab_pin.sym} 780 220 0 0 {name=l126 lab=RST_N}
 C {lab_pin.sym} 820 250 0 1 {name=l127 lab=VSS}
@@ -291,17 +291,17 @@ C {lab_pin.sym} 780 740 0 0 {name=l142 lab=ENAN}
 C {lab_pin.sym} 820 770 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 820 740 0 1 {name=l144 lab=VSS}
 T {weak keeper} 950 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 870 0 0 {name=M37 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 870 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 820 840 0 1 {name=l145 lab=VDD}
 C {lab_pin.sym} 780 870 0 0 {name=l146 lab=ENAN}
 C {lab_pin.sym} 820 900 0 1 {name=l147 lab=ENA}
 C {lab_pin.sym} 820 870 0 1 {name=l148 lab=VDD}
 T {drives gate A and delay} 950 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=M38 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 820 970 0 1 {name=l149 lab=ENA}
 C {lab_pin.sym} 780 1000 0 0 {name=l150 lab=ENAN}
 C {lab_pin.sym} 820 1030 0 1 {name=l151 lab=VSS}
@@ -357,23 +357,23 @@ C {lab_pin.sym} 1580 -560 0 0 {name=l174 lab=PHB}
 C {lab_pin.sym} 1620 -530 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1620 -560 0 1 {name=l176 lab=VSS}
 T {light load on PHB} 1750 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -430 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -430 0 0 {name=M45 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 1620 -460 0 1 {name=l177 lab=XB}
 C {lab_pin.sym} 1580 -430 0 0 {name=l178 lab=PHBN}
 C {lab_pin.sym} 1620 -400 0 1 {name=l179 lab=DB}
 C {lab_pin.sym} 1620 -430 0 1 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M46 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 1620 -330 0 1 {name=l181 lab=DB}
 C {lab_pin.sym} 1580 -300 0 0 {name=l182 lab=PHB}
 C {lab_pin.sym} 1620 -270 0 1 {name=l183 lab=XB}
 C {lab_pin.sym} 1620 -300 0 1 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -170 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -170 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1620 -200 0 1 {name=l185 lab=VDD}
 C {lab_pin.sym} 1580 -170 0 0 {name=l186 lab=XB}
 C {lab_pin.sym} 1620 -140 0 1 {name=l187 lab=ENBN}
@@ -386,16 +386,16 @@ C {lab_pin.sym} 1620 -70 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} 1580 -40 0 0 {name=l190 lab=RST_N}
 C {lab_pin.sym} 1620 -10 0 1 {name=l191 lab=ENBN}
 C {lab_pin.sym} 1620 -40 0 1 {name=l192 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 90 0 0 {name=M49 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 90 0 0 {name=M49 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1620 60 0 1 {name=l193 lab=ENBN}
 C {lab_pin.sym} 1580 90 0 0 {name=l194 lab=XB}
 C {lab_pin.sym} 1620 120 0 1 {name=l195 lab=ENBN_X}
 C {lab_pin.sym} 1620 90 0 1 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 220 0 0 {name=M50 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 220 0 0 {name=M50 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1620 190 0 1 {name=l197 lab=ENBN_X}
 C {lab_pin.sym} 1580 220 0 0 {name=l198 lab=RST_N}
 C {lab_pin.sym} 1620 250 0 1 {name=l199 lab=VSS}
@@ -430,17 +430,17 @@ C {lab_pin.sym} 1580 740 0 0 {name=l214 lab=ENBN}
 C {lab_pin.sym} 1620 770 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 1620 740 0 1 {name=l216 lab=VSS}
 T {weak keeper} 1750 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 870 0 0 {name=M55 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 870 0 0 {name=M55 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1620 840 0 1 {name=l217 lab=VDD}
 C {lab_pin.sym} 1580 870 0 0 {name=l218 lab=ENBN}
 C {lab_pin.sym} 1620 900 0 1 {name=l219 lab=ENB}
 C {lab_pin.sym} 1620 870 0 1 {name=l220 lab=VDD}
 T {drives gate B and delay} 1750 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M56 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1620 970 0 1 {name=l221 lab=ENB}
 C {lab_pin.sym} 1580 1000 0 0 {name=l222 lab=ENBN}
 C {lab_pin.sym} 1620 1030 0 1 {name=l223 lab=VSS}
@@ -605,94 +605,199 @@ C {lab_pin.sym} 3220 1330 0 1 {name=l304 lab=VSS}
 T {weak keeper} 3350 1320 0 0 0.2 0.2 {}
 L 4 2340 -790 3080 -790 {}
 T {Phase gates} 2340 -780 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -690 0 0 {name=M77 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {NA = NAND(PHA, ENA) and NB = NAND(PHB, ENB);
+both high park CKX low.} 2340 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -640 0 0 {name=M77 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {lab_pin.sym} 2420 -720 0 1 {name=l305 lab=MUX}
-C {lab_pin.sym} 2380 -690 0 0 {name=l306 lab=ENA}
-C {lab_pin.sym} 2420 -660 0 1 {name=l307 lab=PHA}
-C {lab_pin.sym} 2420 -690 0 1 {name=l308 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -560 0 0 {name=M78 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 2420 -670 0 1 {name=l305 lab=NA}
+C {lab_pin.sym} 2380 -640 0 0 {name=l306 lab=PHA}
+C {lab_pin.sym} 2420 -610 0 1 {name=l307 lab=NA_X}
+C {lab_pin.sym} 2420 -640 0 1 {name=l308 lab=VSS}
+T {phase device next to the output} 2550 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -510 0 0 {name=M78 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.612p ad=0.612p ps=4.28u pd=4.28u}
-C {lab_pin.sym} 2420 -590 0 1 {name=l309 lab=PHA}
-C {lab_pin.sym} 2380 -560 0 0 {name=l310 lab=ENAN}
-C {lab_pin.sym} 2420 -530 0 1 {name=l311 lab=MUX}
-C {lab_pin.sym} 2420 -560 0 1 {name=l312 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -430 0 0 {name=M79 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 2420 -540 0 1 {name=l309 lab=NA_X}
+C {lab_pin.sym} 2380 -510 0 0 {name=l310 lab=ENA}
+C {lab_pin.sym} 2420 -480 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 2420 -510 0 1 {name=l312 lab=VSS}
+T {static while the gate is open} 2550 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -380 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {lab_pin.sym} 2420 -460 0 1 {name=l313 lab=MUX}
-C {lab_pin.sym} 2380 -430 0 0 {name=l314 lab=ENB}
-C {lab_pin.sym} 2420 -400 0 1 {name=l315 lab=PHB}
-C {lab_pin.sym} 2420 -430 0 1 {name=l316 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M80 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 -410 0 1 {name=l313 lab=VDD}
+C {lab_pin.sym} 2380 -380 0 0 {name=l314 lab=PHA}
+C {lab_pin.sym} 2420 -350 0 1 {name=l315 lab=NA}
+C {lab_pin.sym} 2420 -380 0 1 {name=l316 lab=VDD}
+T {four separate devices: sigma-L averages} 2550 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -250 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.612p ad=0.612p ps=4.28u pd=4.28u}
-C {lab_pin.sym} 2420 -330 0 1 {name=l317 lab=PHB}
-C {lab_pin.sym} 2380 -300 0 0 {name=l318 lab=ENBN}
-C {lab_pin.sym} 2420 -270 0 1 {name=l319 lab=MUX}
-C {lab_pin.sym} 2420 -300 0 1 {name=l320 lab=VDD}
-L 4 2340 -160 3080 -160 {}
-T {Parking} 2340 -150 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -60 0 0 {name=M81 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 -280 0 1 {name=l317 lab=VDD}
+C {lab_pin.sym} 2380 -250 0 0 {name=l318 lab=PHA}
+C {lab_pin.sym} 2420 -220 0 1 {name=l319 lab=NA}
+C {lab_pin.sym} 2420 -250 0 1 {name=l320 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -120 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2420 -90 0 1 {name=l321 lab=MUX}
-C {lab_pin.sym} 2380 -60 0 0 {name=l322 lab=ENAN}
-C {lab_pin.sym} 2420 -30 0 1 {name=l323 lab=PARKA}
-C {lab_pin.sym} 2420 -60 0 1 {name=l324 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 70 0 0 {name=M82 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 -150 0 1 {name=l321 lab=VDD}
+C {lab_pin.sym} 2380 -120 0 0 {name=l322 lab=PHA}
+C {lab_pin.sym} 2420 -90 0 1 {name=l323 lab=NA}
+C {lab_pin.sym} 2420 -120 0 1 {name=l324 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 10 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2420 40 0 1 {name=l325 lab=PARKA}
-C {lab_pin.sym} 2380 70 0 0 {name=l326 lab=ENBN}
-C {lab_pin.sym} 2420 100 0 1 {name=l327 lab=VSS}
-C {lab_pin.sym} 2420 70 0 1 {name=l328 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=M83 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 -20 0 1 {name=l325 lab=VDD}
+C {lab_pin.sym} 2380 10 0 0 {name=l326 lab=PHA}
+C {lab_pin.sym} 2420 40 0 1 {name=l327 lab=NA}
+C {lab_pin.sym} 2420 10 0 1 {name=l328 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 140 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2420 170 0 1 {name=l329 lab=MUX}
-C {lab_pin.sym} 2380 200 0 0 {name=l330 lab=ENBN}
-C {lab_pin.sym} 2420 230 0 1 {name=l331 lab=PARKB}
-C {lab_pin.sym} 2420 200 0 1 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 330 0 0 {name=M84 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 110 0 1 {name=l329 lab=VDD}
+C {lab_pin.sym} 2380 140 0 0 {name=l330 lab=ENA}
+C {lab_pin.sym} 2420 170 0 1 {name=l331 lab=NA}
+C {lab_pin.sym} 2420 140 0 1 {name=l332 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 270 0 0 {name=M84 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2420 300 0 1 {name=l333 lab=PARKB}
-C {lab_pin.sym} 2380 330 0 0 {name=l334 lab=ENAN}
-C {lab_pin.sym} 2420 360 0 1 {name=l335 lab=VSS}
-C {lab_pin.sym} 2420 330 0 1 {name=l336 lab=VSS}
-L 4 2340 470 3080 470 {}
-T {CKX buffer} 2340 480 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 570 0 0 {name=M85 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 2420 240 0 1 {name=l333 lab=NB}
+C {lab_pin.sym} 2380 270 0 0 {name=l334 lab=PHB}
+C {lab_pin.sym} 2420 300 0 1 {name=l335 lab=NB_X}
+C {lab_pin.sym} 2420 270 0 1 {name=l336 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M85 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {lab_pin.sym} 2420 540 0 1 {name=l337 lab=VDD}
-C {lab_pin.sym} 2380 570 0 0 {name=l338 lab=MUX}
-C {lab_pin.sym} 2420 600 0 1 {name=l339 lab=CKXN}
-C {lab_pin.sym} 2420 570 0 1 {name=l340 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M86 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 2420 370 0 1 {name=l337 lab=NB_X}
+C {lab_pin.sym} 2380 400 0 0 {name=l338 lab=ENB}
+C {lab_pin.sym} 2420 430 0 1 {name=l339 lab=VSS}
+C {lab_pin.sym} 2420 400 0 1 {name=l340 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 530 0 0 {name=M86 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
-C {lab_pin.sym} 2420 670 0 1 {name=l341 lab=CKXN}
-C {lab_pin.sym} 2380 700 0 0 {name=l342 lab=MUX}
-C {lab_pin.sym} 2420 730 0 1 {name=l343 lab=VSS}
-C {lab_pin.sym} 2420 700 0 1 {name=l344 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 830 0 0 {name=M87 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 500 0 1 {name=l341 lab=VDD}
+C {lab_pin.sym} 2380 530 0 0 {name=l342 lab=PHB}
+C {lab_pin.sym} 2420 560 0 1 {name=l343 lab=NB}
+C {lab_pin.sym} 2420 530 0 1 {name=l344 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 660 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.816p ad=0.816p ps=5.48u pd=5.48u}
-C {lab_pin.sym} 2420 800 0 1 {name=l345 lab=VDD}
-C {lab_pin.sym} 2380 830 0 0 {name=l346 lab=CKXN}
-C {lab_pin.sym} 2420 860 0 1 {name=l347 lab=CKX}
-C {lab_pin.sym} 2420 830 0 1 {name=l348 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 960 0 0 {name=M88 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 630 0 1 {name=l345 lab=VDD}
+C {lab_pin.sym} 2380 660 0 0 {name=l346 lab=PHB}
+C {lab_pin.sym} 2420 690 0 1 {name=l347 lab=NB}
+C {lab_pin.sym} 2420 660 0 1 {name=l348 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 790 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
-C {lab_pin.sym} 2420 930 0 1 {name=l349 lab=CKX}
-C {lab_pin.sym} 2380 960 0 0 {name=l350 lab=CKXN}
-C {lab_pin.sym} 2420 990 0 1 {name=l351 lab=VSS}
-C {lab_pin.sym} 2420 960 0 1 {name=l352 lab=VSS}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 760 0 1 {name=l349 lab=VDD}
+C {lab_pin.sym} 2380 790 0 0 {name=l350 lab=PHB}
+C {lab_pin.sym} 2420 820 0 1 {name=l351 lab=NB}
+C {lab_pin.sym} 2420 790 0 1 {name=l352 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 920 0 0 {name=M89 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 890 0 1 {name=l353 lab=VDD}
+C {lab_pin.sym} 2380 920 0 0 {name=l354 lab=PHB}
+C {lab_pin.sym} 2420 950 0 1 {name=l355 lab=NB}
+C {lab_pin.sym} 2420 920 0 1 {name=l356 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1050 0 0 {name=M90 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2420 1020 0 1 {name=l357 lab=VDD}
+C {lab_pin.sym} 2380 1050 0 0 {name=l358 lab=ENB}
+C {lab_pin.sym} 2420 1080 0 1 {name=l359 lab=NB}
+C {lab_pin.sym} 2420 1050 0 1 {name=l360 lab=VDD}
+L 4 2340 1190 3080 1190 {}
+T {CKX gate} 2340 1200 0 0 0.35 0.35 {}
+T {Two half-width stacks in opposite order, so that
+PHA and PHB pass through the same network.} 2340 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1340 0 0 {name=M91 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.19p ad=1.19p ps=7.68u pd=7.68u}
+C {lab_pin.sym} 2420 1310 0 1 {name=l361 lab=CKX}
+C {lab_pin.sym} 2380 1340 0 0 {name=l362 lab=NA}
+C {lab_pin.sym} 2420 1370 0 1 {name=l363 lab=CKX_A}
+C {lab_pin.sym} 2420 1340 0 1 {name=l364 lab=VSS}
+T {drives the spine input, about 17 fF} 2550 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1470 0 0 {name=M92 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.19p ad=1.19p ps=7.68u pd=7.68u}
+C {lab_pin.sym} 2420 1440 0 1 {name=l365 lab=CKX_A}
+C {lab_pin.sym} 2380 1470 0 0 {name=l366 lab=NB}
+C {lab_pin.sym} 2420 1500 0 1 {name=l367 lab=VSS}
+C {lab_pin.sym} 2420 1470 0 1 {name=l368 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=M93 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.19p ad=1.19p ps=7.68u pd=7.68u}
+C {lab_pin.sym} 2420 1570 0 1 {name=l369 lab=CKX}
+C {lab_pin.sym} 2380 1600 0 0 {name=l370 lab=NB}
+C {lab_pin.sym} 2420 1630 0 1 {name=l371 lab=CKX_B}
+C {lab_pin.sym} 2420 1600 0 1 {name=l372 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1730 0 0 {name=M94 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.19p ad=1.19p ps=7.68u pd=7.68u}
+C {lab_pin.sym} 2420 1700 0 1 {name=l373 lab=CKX_B}
+C {lab_pin.sym} 2380 1730 0 0 {name=l374 lab=NA}
+C {lab_pin.sym} 2420 1760 0 1 {name=l375 lab=VSS}
+C {lab_pin.sym} 2420 1730 0 1 {name=l376 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1860 0 0 {name=M95 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2420 1830 0 1 {name=l377 lab=VDD}
+C {lab_pin.sym} 2380 1860 0 0 {name=l378 lab=NA}
+C {lab_pin.sym} 2420 1890 0 1 {name=l379 lab=CKX}
+C {lab_pin.sym} 2420 1860 0 1 {name=l380 lab=VDD}
+T {P/N ratio sets 50 % duty at ss_hot} 2550 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1990 0 0 {name=M96 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2420 1960 0 1 {name=l381 lab=VDD}
+C {lab_pin.sym} 2380 1990 0 0 {name=l382 lab=NA}
+C {lab_pin.sym} 2420 2020 0 1 {name=l383 lab=CKX}
+C {lab_pin.sym} 2420 1990 0 1 {name=l384 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2120 0 0 {name=M97 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2420 2090 0 1 {name=l385 lab=VDD}
+C {lab_pin.sym} 2380 2120 0 0 {name=l386 lab=NA}
+C {lab_pin.sym} 2420 2150 0 1 {name=l387 lab=CKX}
+C {lab_pin.sym} 2420 2120 0 1 {name=l388 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2250 0 0 {name=M98 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2420 2220 0 1 {name=l389 lab=VDD}
+C {lab_pin.sym} 2380 2250 0 0 {name=l390 lab=NA}
+C {lab_pin.sym} 2420 2280 0 1 {name=l391 lab=CKX}
+C {lab_pin.sym} 2420 2250 0 1 {name=l392 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2380 0 0 {name=M99 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2420 2350 0 1 {name=l393 lab=VDD}
+C {lab_pin.sym} 2380 2380 0 0 {name=l394 lab=NB}
+C {lab_pin.sym} 2420 2410 0 1 {name=l395 lab=CKX}
+C {lab_pin.sym} 2420 2380 0 1 {name=l396 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2510 0 0 {name=M100 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2420 2480 0 1 {name=l397 lab=VDD}
+C {lab_pin.sym} 2380 2510 0 0 {name=l398 lab=NB}
+C {lab_pin.sym} 2420 2540 0 1 {name=l399 lab=CKX}
+C {lab_pin.sym} 2420 2510 0 1 {name=l400 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2640 0 0 {name=M101 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2420 2610 0 1 {name=l401 lab=VDD}
+C {lab_pin.sym} 2380 2640 0 0 {name=l402 lab=NB}
+C {lab_pin.sym} 2420 2670 0 1 {name=l403 lab=CKX}
+C {lab_pin.sym} 2420 2640 0 1 {name=l404 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2770 0 0 {name=M102 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 2420 2740 0 1 {name=l405 lab=VDD}
+C {lab_pin.sym} 2380 2770 0 0 {name=l406 lab=NB}
+C {lab_pin.sym} 2420 2800 0 1 {name=l407 lab=CKX}
+C {lab_pin.sym} 2420 2770 0 1 {name=l408 lab=VDD}
 T {S (SGN at LD)    gate on   CKX
       0            A       PHA
       1            B       PHB

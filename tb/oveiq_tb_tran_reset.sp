@@ -8,9 +8,9 @@
 .param period  = {1/fc}
 .param edge    = 50p
 .param drive   = 2k
-.param ramp    = 0.5n
-.param release = 2.5n
-.param tstop   = 10.6n
+.param ramp    = 2n
+.param release = 3n
+.param tstop   = 11.2n
 .csparam period  = {period}
 .csparam vsupply = {vdd}
 .csparam ramp    = {ramp}
@@ -20,6 +20,9 @@
 * ==============================================================================
 * Supplies ramping with the clock running, as at power-up
 * ==============================================================================
+
+* A 2 ns ramp is far faster than any real supply, yet slow enough that the ramp
+* itself puts little 900 MHz content through the T-match.
 
 vvddpa vddpa 0 pwl(0 0 {ramp} {vdd})
 vvddd  vddd  0 pwl(0 0 {ramp} {vdd})
@@ -195,7 +198,7 @@ rload load 0 50
 
 .control
 set num_threads=1
-save v(load) v(rst_n) v(xcore.xarray.ld_r3) v(xcore.xarray.cki_r3) v(xcore.xarray.ckq_r3)
+save v(load) v(rst_n) v(vddck) v(xcore.xarray.ld_r3) v(xcore.xarray.xslice31.xcell.bottom) v(xcore.xarray.cki_r3) v(xcore.xarray.ckq_r3)
 save v(xcore.xselect_i.ena) v(xcore.xselect_i.enb) v(xcore.xselect_q.ena) v(xcore.xselect_q.enb)
 run
 
@@ -209,29 +212,67 @@ if tload < 0
   quit 1
 end
 
-* Peak output from power-up to the first load, and two periods after it
-let before = -1
-meas tran before max abs(v(load)) from=0 to=$&tload
+* Peak output during the supply ramp, and from three time constants of the loaded
+* T-match after it (the ramp itself rings the T-match) to the first load; full scale
+* is about 1 V peak at the load, so half an LSB is 8 mV
+let tquiet = ramp + 3.5n
 let tafter = tload + 2*period
-let after = -1
-meas tran after max abs(v(load)) from=$&tafter to=$&tstop
-if before < 0 | after < 0
-  echo "error: output window not found"
-  quit 1
+let peakramp = 0
+let highramp = 0
+let lowramp = 0
+let highest = 0
+let lowest = 0
+let highafter = 0
+let lowafter = 0
+meas tran highramp max v(load) from=0 to=$&tquiet
+meas tran lowramp min v(load) from=0 to=$&tquiet
+meas tran highest max v(load) from=$&tquiet to=$&tload
+meas tran lowest min v(load) from=$&tquiet to=$&tload
+meas tran highafter max v(load) from=$&tafter to=$&tstop
+meas tran lowafter min v(load) from=$&tafter to=$&tstop
+let output_ramp_mv = 1e3*highramp
+if -lowramp > highramp
+  let output_ramp_mv = -1e3*lowramp
 end
-let output_before_load_mv = 1e3*before
-let output_after_load_mv = 1e3*after
+let output_before_load_mv = 1e3*highest
+if -lowest > highest
+  let output_before_load_mv = -1e3*lowest
+end
+let output_after_load_mv = 1e3*highafter
+if -lowafter > highafter
+  let output_after_load_mv = -1e3*lowafter
+end
 
-* Time from power-up with both gates of one selector conducting; a gate counts as
-* on once its enable is 0.3 V above ground, below any threshold of the kit
-let bothi = (v(xcore.xselect_i.ena) gt 0.3) and (v(xcore.xselect_i.enb) gt 0.3)
-let bothq = (v(xcore.xselect_q.ena) gt 0.3) and (v(xcore.xselect_q.enb) gt 0.3)
+* Bottom-plate pulses of the probed cell between the ramp and the first load
+let cell_pulses = 0
+let tnext = ramp
+let searching = 1
+while searching > 0
+  let tup = -1
+  meas tran tup when v(xcore.xarray.xslice31.xcell.bottom)=$&vmid rise=1 td=$&tnext
+  if tup > 0 & tup < tload
+    let cell_pulses = cell_pulses + 1
+    let tnext = tup + 1e-12
+  else
+    let searching = 0
+  end
+end
+
+* Time from power-up with both gates of one selector open; a gate counts as open
+* while its enable is above half the supply of that instant, once the supply is
+* above 0.3 V, below which no device of the kit conducts
+let halfck = v(vddck)/2
+let alive = v(vddck) gt 0.3
+let bothi = alive and (v(xcore.xselect_i.ena) gt halfck) and (v(xcore.xselect_i.enb) gt halfck)
+let bothq = alive and (v(xcore.xselect_q.ena) gt halfck) and (v(xcore.xselect_q.enb) gt halfck)
 let overlap = integ(bothi + bothq)
 let both_gates_on_ps = 1e12*overlap[length(overlap) - 1]
 
 let load_after_release_ns = 1e9*(tload - release)
 
+echo "output_ramp_mv = $&output_ramp_mv"
 echo "output_before_load_mv = $&output_before_load_mv"
+echo "cell_pulses = $&cell_pulses"
 echo "output_after_load_mv = $&output_after_load_mv"
 echo "both_gates_on_ps = $&both_gates_on_ps"
 echo "load_after_release_ns = $&load_after_release_ns"

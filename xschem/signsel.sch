@@ -83,7 +83,7 @@ C {lab_pin.sym} 20 320 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} -20 350 0 0 {name=l34 lab=SN}
 C {lab_pin.sym} 20 380 0 1 {name=l35 lab=SK_KP}
 C {lab_pin.sym} 20 350 0 1 {name=l36 lab=VDD}
-T {weak keeper} 150 340 0 0 0.2 0.2 {}
+T {minimum keepers throughout} 150 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -105,7 +105,6 @@ C {lab_pin.sym} 20 710 0 1 {name=l45 lab=SK_KN}
 C {lab_pin.sym} -20 740 0 0 {name=l46 lab=SN}
 C {lab_pin.sym} 20 770 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 740 0 1 {name=l48 lab=VSS}
-T {weak keeper} 150 730 0 0 0.2 0.2 {}
 L 4 -60 900 680 900 {}
 T {Enable inputs} -60 910 0 0 0.35 0.35 {}
 T {DA and DB read the storage node SX directly
@@ -162,7 +161,6 @@ C {lab_pin.sym} 20 1800 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} -20 1830 0 0 {name=l74 lab=SN}
 C {lab_pin.sym} 20 1860 0 1 {name=l75 lab=DB_X}
 C {lab_pin.sym} 20 1830 0 1 {name=l76 lab=VDD}
-T {three-high stack, widened} 150 1820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1960 0 0 {name=M20 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
@@ -184,7 +182,6 @@ C {lab_pin.sym} 20 2190 0 1 {name=l85 lab=DB}
 C {lab_pin.sym} -20 2220 0 0 {name=l86 lab=SN}
 C {lab_pin.sym} 20 2250 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 20 2220 0 1 {name=l88 lab=VSS}
-T {fast fall closes the leaving gate} 150 2210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2350 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -199,7 +196,6 @@ C {lab_pin.sym} 20 2450 0 1 {name=l93 lab=DB}
 C {lab_pin.sym} -20 2480 0 0 {name=l94 lab=RB}
 C {lab_pin.sym} 20 2510 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 20 2480 0 1 {name=l96 lab=VSS}
-T {held low until reset is released} 150 2470 0 0 0.2 0.2 {}
 L 4 740 -790 1480 -790 {}
 T {Enable A latch, open while PHA low} 740 -780 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -690 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -209,7 +205,7 @@ C {lab_pin.sym} 820 -720 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 780 -690 0 0 {name=l98 lab=PHA}
 C {lab_pin.sym} 820 -660 0 1 {name=l99 lab=PHAN}
 C {lab_pin.sym} 820 -690 0 1 {name=l100 lab=VDD}
-T {light load on PHA} 950 -700 0 0 0.2 0.2 {}
+T {light load on the phase input} 950 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -217,7 +213,6 @@ C {lab_pin.sym} 820 -590 0 1 {name=l101 lab=PHAN}
 C {lab_pin.sym} 780 -560 0 0 {name=l102 lab=PHA}
 C {lab_pin.sym} 820 -530 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 820 -560 0 1 {name=l104 lab=VSS}
-T {light load on PHA} 950 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -430 0 0 {name=M27 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
@@ -268,7 +263,6 @@ C {lab_pin.sym} 820 320 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 780 350 0 0 {name=l130 lab=ENAN}
 C {lab_pin.sym} 820 380 0 1 {name=l131 lab=AK_KP}
 C {lab_pin.sym} 820 350 0 1 {name=l132 lab=VDD}
-T {weak keeper} 950 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -290,7 +284,6 @@ C {lab_pin.sym} 820 710 0 1 {name=l141 lab=AK_KN}
 C {lab_pin.sym} 780 740 0 0 {name=l142 lab=ENAN}
 C {lab_pin.sym} 820 770 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 820 740 0 1 {name=l144 lab=VSS}
-T {weak keeper} 950 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 870 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -298,7 +291,7 @@ C {lab_pin.sym} 820 840 0 1 {name=l145 lab=VDD}
 C {lab_pin.sym} 780 870 0 0 {name=l146 lab=ENAN}
 C {lab_pin.sym} 820 900 0 1 {name=l147 lab=ENA}
 C {lab_pin.sym} 820 870 0 1 {name=l148 lab=VDD}
-T {drives gate A and delay} 950 860 0 0 0.2 0.2 {}
+T {closes the gate well before the next phase edge at ss} 950 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -306,7 +299,6 @@ C {lab_pin.sym} 820 970 0 1 {name=l149 lab=ENA}
 C {lab_pin.sym} 780 1000 0 0 {name=l150 lab=ENAN}
 C {lab_pin.sym} 820 1030 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 820 1000 0 1 {name=l152 lab=VSS}
-T {drives gate A and delay} 950 990 0 0 0.2 0.2 {}
 L 4 740 1140 1480 1140 {}
 T {Enable A delay} 740 1150 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1240 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -316,7 +308,7 @@ C {lab_pin.sym} 820 1210 0 1 {name=l153 lab=VDD}
 C {lab_pin.sym} 780 1240 0 0 {name=l154 lab=ENA}
 C {lab_pin.sym} 820 1270 0 1 {name=l155 lab=ENAM}
 C {lab_pin.sym} 820 1240 0 1 {name=l156 lab=VDD}
-T {slow on purpose (race delay)} 950 1230 0 0 0.2 0.2 {}
+T {slow on purpose: the interlock waits for the gate to close} 950 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1370 0 0 {name=M40 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -331,7 +323,6 @@ C {lab_pin.sym} 820 1470 0 1 {name=l161 lab=VDD}
 C {lab_pin.sym} 780 1500 0 0 {name=l162 lab=ENAM}
 C {lab_pin.sym} 820 1530 0 1 {name=l163 lab=ENAD}
 C {lab_pin.sym} 820 1500 0 1 {name=l164 lab=VDD}
-T {slow on purpose (race delay)} 950 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1630 0 0 {name=M42 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -348,7 +339,6 @@ C {lab_pin.sym} 1620 -720 0 1 {name=l169 lab=VDD}
 C {lab_pin.sym} 1580 -690 0 0 {name=l170 lab=PHB}
 C {lab_pin.sym} 1620 -660 0 1 {name=l171 lab=PHBN}
 C {lab_pin.sym} 1620 -690 0 1 {name=l172 lab=VDD}
-T {light load on PHB} 1750 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -560 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -356,7 +346,6 @@ C {lab_pin.sym} 1620 -590 0 1 {name=l173 lab=PHBN}
 C {lab_pin.sym} 1580 -560 0 0 {name=l174 lab=PHB}
 C {lab_pin.sym} 1620 -530 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1620 -560 0 1 {name=l176 lab=VSS}
-T {light load on PHB} 1750 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -430 0 0 {name=M45 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
@@ -378,7 +367,6 @@ C {lab_pin.sym} 1620 -200 0 1 {name=l185 lab=VDD}
 C {lab_pin.sym} 1580 -170 0 0 {name=l186 lab=XB}
 C {lab_pin.sym} 1620 -140 0 1 {name=l187 lab=ENBN}
 C {lab_pin.sym} 1620 -170 0 1 {name=l188 lab=VDD}
-T {NAND with RST_N parks the gate at once} 1750 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -40 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -407,7 +395,6 @@ C {lab_pin.sym} 1620 320 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} 1580 350 0 0 {name=l202 lab=ENBN}
 C {lab_pin.sym} 1620 380 0 1 {name=l203 lab=BK_KP}
 C {lab_pin.sym} 1620 350 0 1 {name=l204 lab=VDD}
-T {weak keeper} 1750 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -429,7 +416,6 @@ C {lab_pin.sym} 1620 710 0 1 {name=l213 lab=BK_KN}
 C {lab_pin.sym} 1580 740 0 0 {name=l214 lab=ENBN}
 C {lab_pin.sym} 1620 770 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 1620 740 0 1 {name=l216 lab=VSS}
-T {weak keeper} 1750 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 870 0 0 {name=M55 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -437,7 +423,6 @@ C {lab_pin.sym} 1620 840 0 1 {name=l217 lab=VDD}
 C {lab_pin.sym} 1580 870 0 0 {name=l218 lab=ENBN}
 C {lab_pin.sym} 1620 900 0 1 {name=l219 lab=ENB}
 C {lab_pin.sym} 1620 870 0 1 {name=l220 lab=VDD}
-T {drives gate B and delay} 1750 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -445,7 +430,6 @@ C {lab_pin.sym} 1620 970 0 1 {name=l221 lab=ENB}
 C {lab_pin.sym} 1580 1000 0 0 {name=l222 lab=ENBN}
 C {lab_pin.sym} 1620 1030 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 1620 1000 0 1 {name=l224 lab=VSS}
-T {drives gate B and delay} 1750 990 0 0 0.2 0.2 {}
 L 4 1540 1140 2280 1140 {}
 T {Enable B delay} 1540 1150 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1240 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -455,7 +439,6 @@ C {lab_pin.sym} 1620 1210 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 1580 1240 0 0 {name=l226 lab=ENB}
 C {lab_pin.sym} 1620 1270 0 1 {name=l227 lab=ENBM}
 C {lab_pin.sym} 1620 1240 0 1 {name=l228 lab=VDD}
-T {slow on purpose (race delay)} 1750 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1370 0 0 {name=M58 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -470,7 +453,6 @@ C {lab_pin.sym} 1620 1470 0 1 {name=l233 lab=VDD}
 C {lab_pin.sym} 1580 1500 0 0 {name=l234 lab=ENBM}
 C {lab_pin.sym} 1620 1530 0 1 {name=l235 lab=ENBD}
 C {lab_pin.sym} 1620 1500 0 1 {name=l236 lab=VDD}
-T {slow on purpose (race delay)} 1750 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1630 0 0 {name=M60 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -504,7 +486,7 @@ C {lab_pin.sym} 3220 -390 0 1 {name=l249 lab=RA}
 C {lab_pin.sym} 3180 -360 0 0 {name=l250 lab=PHA}
 C {lab_pin.sym} 3220 -330 0 1 {name=l251 lab=RST}
 C {lab_pin.sym} 3220 -360 0 1 {name=l252 lab=VSS}
-T {open while PHA high} 3350 -370 0 0 0.2 0.2 {}
+T {open while its phase is high} 3350 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -230 0 0 {name=M64 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -541,7 +523,7 @@ C {lab_pin.sym} 3220 260 0 1 {name=l269 lab=VDD}
 C {lab_pin.sym} 3180 290 0 0 {name=l270 lab=RAN}
 C {lab_pin.sym} 3220 320 0 1 {name=l271 lab=RA}
 C {lab_pin.sym} 3220 290 0 1 {name=l272 lab=VDD}
-T {weak keeper} 3350 280 0 0 0.2 0.2 {}
+T {long keepers, so the pass gate writes easily} 3350 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 420 0 0 {name=M69 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -549,7 +531,6 @@ C {lab_pin.sym} 3220 390 0 1 {name=l273 lab=RA}
 C {lab_pin.sym} 3180 420 0 0 {name=l274 lab=RAN}
 C {lab_pin.sym} 3220 450 0 1 {name=l275 lab=VSS}
 C {lab_pin.sym} 3220 420 0 1 {name=l276 lab=VSS}
-T {weak keeper} 3350 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 550 0 0 {name=M70 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -557,7 +538,6 @@ C {lab_pin.sym} 3220 520 0 1 {name=l277 lab=RB}
 C {lab_pin.sym} 3180 550 0 0 {name=l278 lab=PHB}
 C {lab_pin.sym} 3220 580 0 1 {name=l279 lab=RST}
 C {lab_pin.sym} 3220 550 0 1 {name=l280 lab=VSS}
-T {open while PHB high} 3350 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 680 0 0 {name=M71 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -572,7 +552,6 @@ C {lab_pin.sym} 3220 780 0 1 {name=l285 lab=VDD}
 C {lab_pin.sym} 3180 810 0 0 {name=l286 lab=RST_N}
 C {lab_pin.sym} 3220 840 0 1 {name=l287 lab=RB}
 C {lab_pin.sym} 3220 810 0 1 {name=l288 lab=VDD}
-T {asynchronous set} 3350 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 940 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -594,7 +573,6 @@ C {lab_pin.sym} 3220 1170 0 1 {name=l297 lab=VDD}
 C {lab_pin.sym} 3180 1200 0 0 {name=l298 lab=RBN}
 C {lab_pin.sym} 3220 1230 0 1 {name=l299 lab=RB}
 C {lab_pin.sym} 3220 1200 0 1 {name=l300 lab=VDD}
-T {weak keeper} 3350 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1330 0 0 {name=M76 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -602,7 +580,6 @@ C {lab_pin.sym} 3220 1300 0 1 {name=l301 lab=RB}
 C {lab_pin.sym} 3180 1330 0 0 {name=l302 lab=RBN}
 C {lab_pin.sym} 3220 1360 0 1 {name=l303 lab=VSS}
 C {lab_pin.sym} 3220 1330 0 1 {name=l304 lab=VSS}
-T {weak keeper} 3350 1320 0 0 0.2 0.2 {}
 L 4 2340 -790 3080 -790 {}
 T {Phase gates} 2340 -780 0 0 0.35 0.35 {}
 T {NA = NAND(PHA, ENA) and NB = NAND(PHB, ENB);

@@ -7,22 +7,25 @@
 # ==============================================================================
 
 # The clock loads (mc) keep the schematic's single finger, whose gate charge
-# was what the cell was tuned with.
+# was what the cell was tuned with. The final stage is contacted over the
+# middle half of each finger (cover, in %), two cuts a stripe, because the
+# facing drain and source Metal1 was the largest wiring load on the bottom
+# plate; the silicided diffusion carries the current to the contacts.
 
-# name        model          w      l      nf   contacts  gates
+# name        model          w      l      nf   contacts  gates   cover
 set devices {
-  mc_i        sg13_lv_nmos   1.00   0.50   1    top       split
-  mc_q        sg13_lv_nmos   1.00   0.50   1    top       split
-  nand_i_n    sg13_lv_nmos   0.45   0.13   2    top       split
-  nand_q_n    sg13_lv_nmos   0.45   0.13   2    top       split
-  nand_i_p    sg13_lv_pmos   0.45   0.13   2    bottom    split
-  nand_q_p    sg13_lv_pmos   0.45   0.13   2    bottom    split
-  ao_n        sg13_lv_nmos   0.70   0.13   4    top       split
-  ao_p        sg13_lv_pmos   0.55   0.13   4    bottom    split
-  inv_n       sg13_lv_nmos   0.62   0.13   5    top       joined
-  inv_p       sg13_lv_pmos   1.00   0.13   5    bottom    joined
-  drv_n       sg13_lv_nmos   1.20   0.13   10   top       joined
-  drv_p       sg13_lv_pmos   1.30   0.13   15   bottom    joined
+  mc_i        sg13_lv_nmos   1.00   0.50   1    top       split   100
+  mc_q        sg13_lv_nmos   1.00   0.50   1    top       split   100
+  nand_i_n    sg13_lv_nmos   0.45   0.13   2    top       split   100
+  nand_q_n    sg13_lv_nmos   0.45   0.13   2    top       split   100
+  nand_i_p    sg13_lv_pmos   0.45   0.13   2    bottom    split   100
+  nand_q_p    sg13_lv_pmos   0.45   0.13   2    bottom    split   100
+  ao_n        sg13_lv_nmos   0.70   0.13   4    top       split   100
+  ao_p        sg13_lv_pmos   0.55   0.13   4    bottom    split   100
+  inv_n       sg13_lv_nmos   0.62   0.13   5    top       joined  100
+  inv_p       sg13_lv_pmos   1.00   0.13   5    bottom    joined  100
+  drv_n       sg13_lv_nmos   1.20   0.13   10   top       joined  50
+  drv_p       sg13_lv_pmos   1.30   0.13   15   bottom    joined  50
 }
 set cap_side 6.45
 
@@ -69,11 +72,13 @@ set rail_vddpa      {12.05 12.65}
 set well_vddd       {4.45 6.85}
 set well_vddpa      {10.10 12.90}
 
-# vertical straps on Metal4 and the clock trunks
-set strap_vss    {0.8 11.2}
-set strap_vddd   2.6
-set strap_vddpa  9.4
-set strap_width  0.6
+# Vertical straps on Metal4 and the clock trunks. The straps stay 0.8 um
+# clear of the bottom plates, whose wiring load is charged every period. The
+# VSS strap lies on the cell edge and is shared by abutting cells.
+set strap_vss    {0 12.0}
+set strap_vddd   1.0
+set strap_vddpa  11.0
+set strap_width  0.72
 set x_trunk_i    3.8
 set x_trunk_q    8.2
 
@@ -82,11 +87,11 @@ set y_branch_i   4.35
 set y_shield     3.45
 set y_branch_q   2.55
 
-# supply buses on Metal5 in the gap between capacitor rows, from the top of
-# the lower cell (bottom edge, width)
-set bus_vddpa {10.65 1.6}
-set bus_vss   {12.55 1.6}
-set bus_vddd  {14.45 0.8}
+# supply buses on Metal5 in the gap between capacitor rows, 0.875 um clear of
+# the plates, from the bottom of the lower cell (bottom edge, width)
+set bus_vddpa {11.2 1.2}
+set bus_vss   {12.7 1.2}
+set bus_vddd  {14.2 0.6}
 
 # pins inside pacell
 set x_enable_i 1.40
@@ -143,7 +148,7 @@ proc place {cell name x y} {
 proc device_field {name field} {
     global devices
     set index [lsearch -exact $devices $name]
-    return [lindex $devices [expr {$index + [lsearch {name model w l nf contacts gates} $field]}]]
+    return [lindex $devices [expr {$index + [lsearch {name model w l nf contacts gates cover} $field]}]]
 }
 
 # stripe k and gate j of a device placed at x; a contacted stripe is 0.38 um
@@ -175,7 +180,7 @@ proc mos {name x y_gate} {
     set joined [expr {$nf > 1 && [device_field $name gates] eq "joined"}]
     set cell [generated $model w $w l $l nf $nf guard 0 \
                   topc $top botc [expr {1 - $top}] conn_gates $joined \
-                  viasrc 0 viadrn 0 viagate 0]
+                  diffcov [device_field $name cover] viasrc 0 viadrn 0 viagate 0]
     # The generator centres the poly extent, so with contacts on one side the
     # diffusion sits 0.095 um from the cell origin, away from the contacts.
     set offset [expr {$top ? 0.095 : -0.095}]
@@ -480,11 +485,11 @@ proc draw_pacell {} {
     # driver sources to the rails
     set nf [device_field drv_n nf]
     for {set k 0} {$k <= $nf} {incr k 2} {
-        vwire m1 [stripe drv_n $x_drv $k] [lindex $rail_vss_drv 1] [stripe_end drv_n $y_gate_drv_n low] 0.26
+        vwire m1 [stripe drv_n $x_drv $k] [lindex $rail_vss_drv 1] [centre_y drv_n $y_gate_drv_n] 0.26
     }
     set nf [device_field drv_p nf]
     for {set k 0} {$k <= $nf} {incr k 2} {
-        vwire m1 [stripe drv_p $x_drv $k] [stripe_end drv_p $y_gate_drv_p high] [lindex $rail_vddpa 0] 0.26
+        vwire m1 [stripe drv_p $x_drv $k] [centre_y drv_p $y_gate_drv_p] [lindex $rail_vddpa 0] 0.26
     }
 
     # BOTTOM: drain bars joined by Metal2 columns
@@ -549,7 +554,9 @@ proc draw_array {} {
 
     set plate_via [generated via metalbot metal2 metaltop metal5 nxcuts 2 nycuts 2]
 
-    # unit cells in the gradient-cancelling order, each with its own plate via
+    # Unit cells in the gradient-cancelling order, each with its own plate via.
+    # The via lands on the NMOS drain bar, clear of the driver's gate lines.
+    set y_plate [centre_y drv_n $y_gate_drv_n]
     for {set k 0} {$k < $rows * $columns} {incr k} {
         set row    [lindex $row_order [expr {$k % $rows}]]
         set column [lindex $column_order [expr {$k / $rows}]]
@@ -559,7 +566,7 @@ proc draw_array {} {
         pin ENI$k m2 [expr {$x0 + $x_enable_i}] [expr {$y0 + $y_enable}]
         pin ENQ$k m2 [expr {$x0 + $x_enable_q}] [expr {$y0 + $y_enable}]
 
-        place $plate_via plate$k [expr {$x0 + $x_drv}] [expr {$y0 + $y_drive}]
+        place $plate_via plate$k [expr {$x0 + $x_drv}] [expr {$y0 + $y_plate}]
     }
 
     # dummy capacitors at both row ends
@@ -619,10 +626,14 @@ proc draw_array {} {
             lassign $bus bottom size
             set y [expr {$y0 + $bottom + $size / 2.0}]
             hwire m5 $y 0 $width $size
+            set places {}
             for {set column 0} {$column < $columns + 2} {incr column} {
                 foreach x $straps {
-                    place $via4 bus[incr count] [expr {$column * $cell_w + $x}] $y
+                    lappend places [expr {$column * $cell_w + $x}]
                 }
+            }
+            foreach x [lsort -real -unique $places] {
+                place $via4 bus[incr count] $x $y
             }
             if {$row == $rows / 2} {
                 pin $net m5 0.5 $y

@@ -575,15 +575,17 @@ proc draw_array {} {
         place padummy dummy_e$row [expr {($columns + 1) * $cell_w}] [expr {$row * $cell_h}]
     }
 
-    # clock row branches on Metal3, one length for I and Q on either side of
-    # the shield drawn in pacell; the row taps are labels only, because each
-    # is the same net as CKI or CKQ
+    # Clock row branches on Metal3, one length for I and Q on either side of
+    # the shield drawn in pacell. They are drawn at the minimum width, since
+    # their load is mostly sidewall and fringe and the far cell lags by under
+    # a picosecond. The row taps are labels only, because each is the same net
+    # as CKI or CKQ.
     set x_west [expr {$cell_w + 0.2}]
     set x_east [expr {($columns + 1) * $cell_w - 0.2}]
     for {set row 0} {$row < $rows} {incr row} {
         set y0 [expr {$row * $cell_h}]
-        hwire m3 [expr {$y0 + $y_branch_i}] $x_west $x_east 0.3
-        hwire m3 [expr {$y0 + $y_branch_q}] $x_west $x_east 0.3
+        hwire m3 [expr {$y0 + $y_branch_i}] $x_west $x_east 0.2
+        hwire m3 [expr {$y0 + $y_branch_q}] $x_west $x_east 0.2
         net_label CKI_R$row m3 [expr {$x_west + 0.15}] [expr {$y0 + $y_branch_i}]
         net_label CKQ_R$row m3 [expr {$x_west + 0.15}] [expr {$y0 + $y_branch_q}]
     }

@@ -58,47 +58,47 @@ rw_ld_56 ld_r5 ld_r6 0.7
 cw_ld_56 ld_r6 VSS 2.4f
 
 * LD row branches: a copy of the drawn CKI row branch of cellarray (108 um of
-* 0.3 um Metal3), whose extraction alone gives 17.9 fF
-cw_ld_row0 ld_r0 VSS 17.9f
-cw_ld_row1 ld_r1 VSS 17.9f
-cw_ld_row2 ld_r2 VSS 17.9f
-cw_ld_row3 ld_r3 VSS 17.9f
-cw_ld_row4 ld_r4 VSS 17.9f
-cw_ld_row5 ld_r5 VSS 17.9f
-cw_ld_row6 ld_r6 VSS 17.9f
+* 0.2 um Metal3), whose share of the extracted CKI tree is 15.1 fF
+cw_ld_row0 ld_r0 VSS 15.1f
+cw_ld_row1 ld_r1 VSS 15.1f
+cw_ld_row2 ld_r2 VSS 15.1f
+cw_ld_row3 ld_r3 VSS 15.1f
+cw_ld_row4 ld_r4 VSS 15.1f
+cw_ld_row5 ld_r5 VSS 15.1f
+cw_ld_row6 ld_r6 VSS 15.1f
 
 * Latch clocks: the drawn trees in cellarray reach every row, and the latches
-* of a row hang on their own branch, a copy of the drawn CKI branch (17.9 fF).
+* of a row hang on their own branch, a copy of the drawn CKI branch (15.1 fF).
 * The tap is the Metal3 from the trunk to the middle of each half branch, both
-* halves in parallel: 27 um of 0.3 um at 88 mohm/sq, halved, 3.9 ohm.
-rtap_cki_r0 cki_tree cki_r0 3.9
-ctap_cki_r0 cki_r0 VSS 17.9f
-rtap_cki_r1 cki_tree cki_r1 3.9
-ctap_cki_r1 cki_r1 VSS 17.9f
-rtap_cki_r2 cki_tree cki_r2 3.9
-ctap_cki_r2 cki_r2 VSS 17.9f
-rtap_cki_r3 cki_tree cki_r3 3.9
-ctap_cki_r3 cki_r3 VSS 17.9f
-rtap_cki_r4 cki_tree cki_r4 3.9
-ctap_cki_r4 cki_r4 VSS 17.9f
-rtap_cki_r5 cki_tree cki_r5 3.9
-ctap_cki_r5 cki_r5 VSS 17.9f
-rtap_cki_r6 cki_tree cki_r6 3.9
-ctap_cki_r6 cki_r6 VSS 17.9f
-rtap_ckq_r0 ckq_tree ckq_r0 3.9
-ctap_ckq_r0 ckq_r0 VSS 17.9f
-rtap_ckq_r1 ckq_tree ckq_r1 3.9
-ctap_ckq_r1 ckq_r1 VSS 17.9f
-rtap_ckq_r2 ckq_tree ckq_r2 3.9
-ctap_ckq_r2 ckq_r2 VSS 17.9f
-rtap_ckq_r3 ckq_tree ckq_r3 3.9
-ctap_ckq_r3 ckq_r3 VSS 17.9f
-rtap_ckq_r4 ckq_tree ckq_r4 3.9
-ctap_ckq_r4 ckq_r4 VSS 17.9f
-rtap_ckq_r5 ckq_tree ckq_r5 3.9
-ctap_ckq_r5 ckq_r5 VSS 17.9f
-rtap_ckq_r6 ckq_tree ckq_r6 3.9
-ctap_ckq_r6 ckq_r6 VSS 17.9f
+* halves in parallel: 27 um of 0.2 um at 88 mohm/sq, halved, 5.9 ohm.
+rtap_cki_r0 cki_tree cki_r0 5.9
+ctap_cki_r0 cki_r0 VSS 15.1f
+rtap_cki_r1 cki_tree cki_r1 5.9
+ctap_cki_r1 cki_r1 VSS 15.1f
+rtap_cki_r2 cki_tree cki_r2 5.9
+ctap_cki_r2 cki_r2 VSS 15.1f
+rtap_cki_r3 cki_tree cki_r3 5.9
+ctap_cki_r3 cki_r3 VSS 15.1f
+rtap_cki_r4 cki_tree cki_r4 5.9
+ctap_cki_r4 cki_r4 VSS 15.1f
+rtap_cki_r5 cki_tree cki_r5 5.9
+ctap_cki_r5 cki_r5 VSS 15.1f
+rtap_cki_r6 cki_tree cki_r6 5.9
+ctap_cki_r6 cki_r6 VSS 15.1f
+rtap_ckq_r0 ckq_tree ckq_r0 5.9
+ctap_ckq_r0 ckq_r0 VSS 15.1f
+rtap_ckq_r1 ckq_tree ckq_r1 5.9
+ctap_ckq_r1 ckq_r1 VSS 15.1f
+rtap_ckq_r2 ckq_tree ckq_r2 5.9
+ctap_ckq_r2 ckq_r2 VSS 15.1f
+rtap_ckq_r3 ckq_tree ckq_r3 5.9
+ctap_ckq_r3 ckq_r3 VSS 15.1f
+rtap_ckq_r4 ckq_tree ckq_r4 5.9
+ctap_ckq_r4 ckq_r4 VSS 15.1f
+rtap_ckq_r5 ckq_tree ckq_r5 5.9
+ctap_ckq_r5 ckq_r5 VSS 15.1f
+rtap_ckq_r6 ckq_tree ckq_r6 5.9
+ctap_ckq_r6 ckq_r6 VSS 15.1f
 
 * Enable wires from the logic edge: 100 um of Metal2 on average, 15 fF each
 cw_eni0 ENI0 VSS 15f

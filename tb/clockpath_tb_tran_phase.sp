@@ -8,10 +8,12 @@
 .param ramp    = 0.5n
 .param release = 0.5n
 .param flip    = 2n
+.param tstop   = 14n
 .csparam period  = {period}
 .csparam edge    = {edge}
 .csparam vsupply = {vdd}
 .csparam release = {release}
+.csparam tstop   = {tstop}
 
 * ==============================================================================
 * Supplies, one source a block so that the clock-path power splits
@@ -175,8 +177,10 @@ xcell6 enable cki_r6 enable ckq_r6 0 vdd_cells vdd_cells 0 pacell m=9
 ceni6 eni6 0 27f
 cenq6 enq6 0 27f
 
-.option method=gear
-.tran 5p 12n
+* Trapezoidal with a 10 ps step: against gear with 5 ps at tt it moved the phase error by
+* 0.002 deg, the latch delay by 0.15 ps and the clock power by 0.01 %, in 36 % less time
+.option method=trap
+.tran 10p {tstop}
 
 * ==============================================================================
 * Measurement
@@ -213,7 +217,7 @@ end
 let start_pos = tstrobe - (windows + 0.5)*period
 let start_neg = tstrobe + 1.25*period
 let tlast = start_neg + (windows + 1)*period
-if tlast > 12e-9
+if tlast > tstop
   echo "error: the run ends inside the second window"
   quit 1
 end

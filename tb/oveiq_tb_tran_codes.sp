@@ -9,7 +9,7 @@
 * 0.22 % against a reltol of 3e-4, where 10 ps stays within 0.1 %. KLU gives the same
 * figures as the sparse solver in 7 % less time.
 .option method=gear xtrtol=7 klu
-.tran 10p 95n uic
+.tran 10p 84n uic
 
 .control
 set num_threads=1

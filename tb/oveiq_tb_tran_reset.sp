@@ -10,7 +10,7 @@
 .param drive   = 2k
 .param ramp    = 2n
 .param release = 3n
-.param tstop   = 11.2n
+.param tstop   = 13.8n
 .csparam period  = {period}
 .csparam vsupply = {vdd}
 .csparam ramp    = {ramp}
@@ -198,7 +198,71 @@ rload load 0 50
 
 .control
 set num_threads=1
-save v(load) v(rst_n) v(vddck) v(xcore.xarray.ld_r3) v(xcore.xarray.xslice31.xcell.bottom) v(xcore.xarray.cki_r3) v(xcore.xarray.ckq_r3)
+* Every gated enable, for the count of enables high before the first load
+save v(xcore.xarray.xslice0.eni_gated) v(xcore.xarray.xslice0.enq_gated)
+save v(xcore.xarray.xslice1.eni_gated) v(xcore.xarray.xslice1.enq_gated)
+save v(xcore.xarray.xslice2.eni_gated) v(xcore.xarray.xslice2.enq_gated)
+save v(xcore.xarray.xslice3.eni_gated) v(xcore.xarray.xslice3.enq_gated)
+save v(xcore.xarray.xslice4.eni_gated) v(xcore.xarray.xslice4.enq_gated)
+save v(xcore.xarray.xslice5.eni_gated) v(xcore.xarray.xslice5.enq_gated)
+save v(xcore.xarray.xslice6.eni_gated) v(xcore.xarray.xslice6.enq_gated)
+save v(xcore.xarray.xslice7.eni_gated) v(xcore.xarray.xslice7.enq_gated)
+save v(xcore.xarray.xslice8.eni_gated) v(xcore.xarray.xslice8.enq_gated)
+save v(xcore.xarray.xslice9.eni_gated) v(xcore.xarray.xslice9.enq_gated)
+save v(xcore.xarray.xslice10.eni_gated) v(xcore.xarray.xslice10.enq_gated)
+save v(xcore.xarray.xslice11.eni_gated) v(xcore.xarray.xslice11.enq_gated)
+save v(xcore.xarray.xslice12.eni_gated) v(xcore.xarray.xslice12.enq_gated)
+save v(xcore.xarray.xslice13.eni_gated) v(xcore.xarray.xslice13.enq_gated)
+save v(xcore.xarray.xslice14.eni_gated) v(xcore.xarray.xslice14.enq_gated)
+save v(xcore.xarray.xslice15.eni_gated) v(xcore.xarray.xslice15.enq_gated)
+save v(xcore.xarray.xslice16.eni_gated) v(xcore.xarray.xslice16.enq_gated)
+save v(xcore.xarray.xslice17.eni_gated) v(xcore.xarray.xslice17.enq_gated)
+save v(xcore.xarray.xslice18.eni_gated) v(xcore.xarray.xslice18.enq_gated)
+save v(xcore.xarray.xslice19.eni_gated) v(xcore.xarray.xslice19.enq_gated)
+save v(xcore.xarray.xslice20.eni_gated) v(xcore.xarray.xslice20.enq_gated)
+save v(xcore.xarray.xslice21.eni_gated) v(xcore.xarray.xslice21.enq_gated)
+save v(xcore.xarray.xslice22.eni_gated) v(xcore.xarray.xslice22.enq_gated)
+save v(xcore.xarray.xslice23.eni_gated) v(xcore.xarray.xslice23.enq_gated)
+save v(xcore.xarray.xslice24.eni_gated) v(xcore.xarray.xslice24.enq_gated)
+save v(xcore.xarray.xslice25.eni_gated) v(xcore.xarray.xslice25.enq_gated)
+save v(xcore.xarray.xslice26.eni_gated) v(xcore.xarray.xslice26.enq_gated)
+save v(xcore.xarray.xslice27.eni_gated) v(xcore.xarray.xslice27.enq_gated)
+save v(xcore.xarray.xslice28.eni_gated) v(xcore.xarray.xslice28.enq_gated)
+save v(xcore.xarray.xslice29.eni_gated) v(xcore.xarray.xslice29.enq_gated)
+save v(xcore.xarray.xslice30.eni_gated) v(xcore.xarray.xslice30.enq_gated)
+save v(xcore.xarray.xslice31.eni_gated) v(xcore.xarray.xslice31.enq_gated)
+save v(xcore.xarray.xslice32.eni_gated) v(xcore.xarray.xslice32.enq_gated)
+save v(xcore.xarray.xslice33.eni_gated) v(xcore.xarray.xslice33.enq_gated)
+save v(xcore.xarray.xslice34.eni_gated) v(xcore.xarray.xslice34.enq_gated)
+save v(xcore.xarray.xslice35.eni_gated) v(xcore.xarray.xslice35.enq_gated)
+save v(xcore.xarray.xslice36.eni_gated) v(xcore.xarray.xslice36.enq_gated)
+save v(xcore.xarray.xslice37.eni_gated) v(xcore.xarray.xslice37.enq_gated)
+save v(xcore.xarray.xslice38.eni_gated) v(xcore.xarray.xslice38.enq_gated)
+save v(xcore.xarray.xslice39.eni_gated) v(xcore.xarray.xslice39.enq_gated)
+save v(xcore.xarray.xslice40.eni_gated) v(xcore.xarray.xslice40.enq_gated)
+save v(xcore.xarray.xslice41.eni_gated) v(xcore.xarray.xslice41.enq_gated)
+save v(xcore.xarray.xslice42.eni_gated) v(xcore.xarray.xslice42.enq_gated)
+save v(xcore.xarray.xslice43.eni_gated) v(xcore.xarray.xslice43.enq_gated)
+save v(xcore.xarray.xslice44.eni_gated) v(xcore.xarray.xslice44.enq_gated)
+save v(xcore.xarray.xslice45.eni_gated) v(xcore.xarray.xslice45.enq_gated)
+save v(xcore.xarray.xslice46.eni_gated) v(xcore.xarray.xslice46.enq_gated)
+save v(xcore.xarray.xslice47.eni_gated) v(xcore.xarray.xslice47.enq_gated)
+save v(xcore.xarray.xslice48.eni_gated) v(xcore.xarray.xslice48.enq_gated)
+save v(xcore.xarray.xslice49.eni_gated) v(xcore.xarray.xslice49.enq_gated)
+save v(xcore.xarray.xslice50.eni_gated) v(xcore.xarray.xslice50.enq_gated)
+save v(xcore.xarray.xslice51.eni_gated) v(xcore.xarray.xslice51.enq_gated)
+save v(xcore.xarray.xslice52.eni_gated) v(xcore.xarray.xslice52.enq_gated)
+save v(xcore.xarray.xslice53.eni_gated) v(xcore.xarray.xslice53.enq_gated)
+save v(xcore.xarray.xslice54.eni_gated) v(xcore.xarray.xslice54.enq_gated)
+save v(xcore.xarray.xslice55.eni_gated) v(xcore.xarray.xslice55.enq_gated)
+save v(xcore.xarray.xslice56.eni_gated) v(xcore.xarray.xslice56.enq_gated)
+save v(xcore.xarray.xslice57.eni_gated) v(xcore.xarray.xslice57.enq_gated)
+save v(xcore.xarray.xslice58.eni_gated) v(xcore.xarray.xslice58.enq_gated)
+save v(xcore.xarray.xslice59.eni_gated) v(xcore.xarray.xslice59.enq_gated)
+save v(xcore.xarray.xslice60.eni_gated) v(xcore.xarray.xslice60.enq_gated)
+save v(xcore.xarray.xslice61.eni_gated) v(xcore.xarray.xslice61.enq_gated)
+save v(xcore.xarray.xslice62.eni_gated) v(xcore.xarray.xslice62.enq_gated)
+save v(load) v(rst_n) v(vddck) v(xcore.xarray.ld_r3) v(xcore.xarray.cki_r3) v(xcore.xarray.ckq_r3)
 save v(xcore.xselect_i.ena) v(xcore.xselect_i.enb) v(xcore.xselect_q.ena) v(xcore.xselect_q.enb)
 run
 
@@ -243,18 +307,19 @@ if -lowafter > highafter
   let output_after_load_mv = -1e3*lowafter
 end
 
-* Bottom-plate pulses of the probed cell between the ramp and the first load
-let cell_pulses = 0
-let tnext = ramp
-let searching = 1
-while searching > 0
-  let tup = -1
-  meas tran tup when v(xcore.xarray.xslice31.xcell.bottom)=$&vmid rise=1 td=$&tnext
-  if tup > 0 & tup < tload
-    let cell_pulses = cell_pulses + 1
-    let tnext = tup + 1e-12
-  else
-    let searching = 0
+* Gated enables of all 126 cell latches above half the supply from the end of the
+* ramp to the first load: a cell radiates only when its gated enable is high
+let enables_high = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62
+  let peak_i = 0
+  let peak_q = 0
+  meas tran peak_i max v(xcore.xarray.xslice{$k}.eni_gated) from=$&ramp to=$&tload
+  meas tran peak_q max v(xcore.xarray.xslice{$k}.enq_gated) from=$&ramp to=$&tload
+  if peak_i > vmid
+    let enables_high = enables_high + 1
+  end
+  if peak_q > vmid
+    let enables_high = enables_high + 1
   end
 end
 
@@ -272,7 +337,7 @@ let load_after_release_ns = 1e9*(tload - release)
 
 echo "output_ramp_mv = $&output_ramp_mv"
 echo "output_before_load_mv = $&output_before_load_mv"
-echo "cell_pulses = $&cell_pulses"
+echo "enables_high = $&enables_high"
 echo "output_after_load_mv = $&output_after_load_mv"
 echo "both_gates_on_ps = $&both_gates_on_ps"
 echo "load_after_release_ns = $&load_after_release_ns"

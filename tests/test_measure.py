@@ -110,7 +110,7 @@ def test_raw_file_cut_off_or_garbled_fails(tmp_path):
 
 def test_sequence_of_the_codes_testbench():
     sequence = rfdac_measure.read_sequence(ROOT / "tests" / "cases" / "codes_sequence.svh")
-    assert sequence == [(63, 0), (63, 0), (0, 63), (31, 31), (17, -20), (-20, 17), (-20, -17), (32, 0), (32, 0)]
+    assert sequence == [(63, 0), (0, 63), (31, 31), (17, -20), (-20, 17), (-20, -17), (32, 0), (32, 0)]
 
 
 def test_garbled_sequence_fails(tmp_path):

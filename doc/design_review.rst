@@ -119,3 +119,88 @@ testbench or run that covers it. A cover marked *built* runs in CI today. A cove
      - Each code used for efficiency or supply power is held two symbols, and supply power is
        averaged over eight whole periods that hold one load.
      - eff_backoff, eff_peak, supply_power (*built*).
+
+2. Review of the first cut
+==========================
+
+The first cut (schematic with estimated wire loads, four corners) was reviewed as a whole
+circuit: leaf netlists, SPICE levels, benches, the measurement script and the sign-off files,
+with short clock-path runs under the kit's mismatch. Each finding is listed below with the test
+or run that now covers it. *Built* means that the test runs in CI today; *pending* means that it
+is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The I-over-Q phase of fullscale spread from 87.8 to 95.1 deg over eight mismatch
+       samples at tt, and no row judged it.
+     - blocking
+     - The four phases are retimed in quaddiv output latches, the sign selectors are NAND-NAND
+       gates and each spine is two stages of separate devices. The sigma that each stage adds
+       is given in the design notes, section 3.
+     - Rows iq_phase_mismatch (fullscale.phase_iq_deg, eight samples, every sample inside 87 to
+       93 deg) and clock_phase_mismatch (clockpath bench, 32 samples, 3 sigma inside +/-3 deg)
+       (*built*).
+   * - R2
+     - The function row missed 6 % at ss_hot and ss_cold, worst at (31,31), from the AM-PM of
+       the array.
+     - blocking
+     - Each cell's clock tap carries a small MOS load whose channel forms only while the cell is
+       enabled, so the clock slows with code as the driver does; untrimmed. The T-match keeps
+       its window: each code is measured over the last three periods of its symbol.
+     - function at every corner; function_typ at tt; row ampm_spread on the ampm bench, 14
+       codes of both axes (*built*).
+   * - R3
+     - Clock path 2.78 mW and drivers 8.13 mW at tt, over their budgets; (32,0) efficiency
+       18.5 % at ff_cold.
+     - serious
+     - Smaller AO22 and final inverter, enable-switched clock load sized from the codes runs,
+       supply straps kept clear of the bottom plates. A split pre-driver was measured and
+       rejected (design failure 16).
+     - eff_backoff and eff_peak at every corner; codes and fullscale print the stage, driver
+       and clock-path powers; the README prints the margins (*built*).
+   * - R4
+     - setup_margin counted only the first enable crossing in its window, so a late or missing
+       move passed, and nothing judged the rest of an axis after a sign change.
+     - serious
+     - codes checks that every changed gated enable crosses exactly once, after its own row
+       clock's first fall after the load and before the next rise, that an unchanged one never
+       moves, and that each axis clock rests exactly one period per sign change with no pulse
+       of the old phase.
+     - Row load_deviations (at most 0) and unit tests with a late move, a move while the clock
+       is high, a missing move, an old-phase pulse and a sign change without rest, each of
+       which must fail (*built*).
+   * - R5
+     - The benches fed VDDPA, VDDD and VDDCK from ideal sources.
+     - serious
+     - Each supply is fed through 1 nH and 0.2 ohm a pin (VDDPA 2 pins, VDDD 2, VDDCK 1, VSS
+       down-bonded); oveiq_core carries its own MOS decoupling, sized from the supply bench.
+     - codes, fullscale, reset and array run with the package model; the supply bench is kept
+       (*built*).
+   * - R6
+     - The quaddiv latch delay, the block powers, the signsel delay and the LD width came from
+       decks that were not kept; celllatch printed its failures as text.
+     - serious
+     - The clockpath bench prints each of them; celllatch prints failures as a number.
+     - Rows divider_latch_delay, sign_change_margin, latch_failures, ld_width (*built*).
+   * - R7
+     - Nothing parked the sign selectors or cleared the cell latches before the first load.
+     - minor
+     - RST_N, shared with the allocator's reset, parks both gates of each selector, clears the
+       126 latches and sets the symbol count so that the first load takes the allocator's
+       first code.
+     - The reset bench at every corner: rows reset_silence, reset_enables,
+       reset_gate_overlap and reset_release (*built*).
+   * - R8
+     - The leaf schematics do not read as schematics: no wires, symgen flat.
+     - minor
+     - To be redrawn with wires, left-to-right signal flow and symgen from one flop symbol,
+       the netlists compared before and after.
+     - Listed as r8_schematics in ``signoff/pending`` (*pending*).

@@ -191,3 +191,44 @@ the failures were met, with the cause and the fix that now stands.
      - The wider VSS rail's tap came within 0.3 um of the driver gates, and lone vias left pads
        under the minimum metal area.
      - The tap strip is centred in the rail, and the pads grow away from the gate contacts.
+   * - 29
+     - Under the kit's mismatch the I-to-Q phase error of the clock path had a sigma of 2.38 deg
+       over 32 samples (3 sigma -7.55 deg against +/-3).
+     - quaddiv (1.0 to 1.3 deg), the sign selectors (0.4 to 0.8 deg) and the spines (0.6 to
+       1.3 deg) each added about the same: small devices where the edges are made.
+     - quaddiv retimes its four outputs in latches clocked by the 1.8 GHz clock, the selectors
+       are NAND-NAND gates, and each spine is two stages of separate devices. 32 samples give
+       a sigma of 0.77 deg (3 sigma 2.77 deg).
+   * - 30
+     - One of eight fullscale mismatch samples at tt printed two load strobes in its first
+       symbol, so iq_amplitude had no value.
+     - Nothing set the symbol count at power-up; the strobe generator started from whatever
+       state the mismatch gave it.
+     - RST_N sets the count and clears the strobe flops; the first load after release is the
+       first load of the run.
+   * - 31
+     - With the count reset to 4 the first symbol-clock edge came 9.7 ns after release and the
+       first load took the allocator's reset values, so each whole-circuit run spent a symbol
+       idle and the last fullscale window fell outside its 44 ns run.
+     - Count 4 holds SYMCLK high; the allocator registers its first code only on the next rise,
+       a whole symbol later.
+     - The reset holds the count at 2 (stage 2 set, stages 1 and 3 cleared): SYMCLK rises two
+       PH0 falls after release and the first load takes the first code, 9.1 ns into the run.
+   * - 32
+     - Measured over the last three periods of its first symbol, (0,63) read 0.05 dB lower than
+       one period earlier.
+     - After the 90 deg step from (63,0) the loaded T-match had not settled within one symbol.
+     - fullscale holds each code two symbols and measures it one period after the second load.
+   * - 33
+     - The reset bench's probe of one cell's bottom plate had no value on the extracted array.
+     - The extracted net is xcell31_bottom, the schematic's xcell31.bottom, and the deck's own
+       measure cannot choose between them.
+     - The bench counts the gated enables of all 126 latches that rise before the first load,
+       a net that both forms of the array share, and keeps the peak at the load.
+   * - 34
+     - After the merge of the new clock path, (31,31) showed 4.7 % vector error at tt and
+       (32,0) led (63,0) by 3.4 deg.
+     - The enable-switched clock load of each cell was sized against the earlier spine; the
+       two-stage spine and the minimum-width row branches have about twice its source
+       resistance, so each enabled load delays the clock twice as much and over-compensates
+       the driver's AM-PM.

@@ -14,8 +14,8 @@
 
 # name        model          w      l      nf   contacts  gates   cover
 set devices {
-  mc_i        sg13_lv_nmos   1.00   0.50   1    top       split   100
-  mc_q        sg13_lv_nmos   1.00   0.50   1    top       split   100
+  mc_i        sg13_lv_nmos   0.50   0.50   1    top       split   100
+  mc_q        sg13_lv_nmos   0.50   0.50   1    top       split   100
   nand_i_n    sg13_lv_nmos   0.45   0.13   2    top       split   100
   nand_q_n    sg13_lv_nmos   0.45   0.13   2    top       split   100
   nand_i_p    sg13_lv_pmos   0.45   0.13   2    bottom    split   100
@@ -24,8 +24,8 @@ set devices {
   ao_p        sg13_lv_pmos   0.55   0.13   4    bottom    split   100
   inv_n       sg13_lv_nmos   0.62   0.13   5    top       joined  100
   inv_p       sg13_lv_pmos   1.00   0.13   5    bottom    joined  100
-  drv_n       sg13_lv_nmos   1.20   0.13   10   top       joined  50
-  drv_p       sg13_lv_pmos   1.30   0.13   15   bottom    joined  50
+  drv_n       sg13_lv_nmos   1.08   0.13   10   top       joined  50
+  drv_p       sg13_lv_pmos   1.17   0.13   15   bottom    joined  50
 }
 set cap_side 6.45
 

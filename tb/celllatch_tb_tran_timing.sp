@@ -7,7 +7,7 @@
 .param rclk    = 50
 .param rdata   = 2k
 .param cwire   = 30f
-.param ldlate  = 150p
+.param ldlate  = 210p
 .param ldwidth = 300p
 .param cen     = 3f
 .param treset  = '0.2n + 13.5*per'
@@ -23,9 +23,9 @@ VDD    vdd  0  {vdd}
 * ==============================================================================
 
 * CKI is high in the first half of each period and CKQ a quarter period later.
-* LD is strobed every fourth period, 150 ps into the quarter in which both are
-* high, and is 300 ps wide, so it outlasts CKI high by 172 ps, as a late strobe
-* does at the far rows of the array. The first strobe loads the reset state.
+* LD is strobed every fourth period, 210 ps into the quarter in which both are
+* high, and is 300 ps wide, so it outlasts CKI high by 232 ps: the codes bench
+* saw LD reach the far rows 208 ps into that quarter at ss_cold. The first strobe loads the reset state.
 VCKI   cki_src 0 PULSE(0 {vdd} {tfirst} {tedge} {tedge} {per/2-tedge} {per})
 RCKI   cki_src cki {rclk}
 VCKQ   ckq_src 0 PULSE(0 {vdd} {tfirst+per/4} {tedge} {tedge} {per/2-tedge} {per})

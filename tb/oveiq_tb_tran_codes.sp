@@ -9,7 +9,10 @@
 * 0.22 % against a reltol of 3e-4, where 10 ps stays within 0.1 %. KLU gives the same
 * figures as the sparse solver in 7 % less time.
 .option method=gear xtrtol=7 klu
-.tran 10p 84n uic
+* The first load comes 9.1 ns into the run at tt and then one a symbol (8.89 ns); the last
+* window, four periods past the eighth load, ends at 75.7 ns, and the slow corners start the
+* divider up to 0.9 ns later.
+.tran 10p 77n uic
 
 .control
 set num_threads=1

@@ -9,7 +9,10 @@
 * the phase of I over Q by 0.09 degree and the efficiency by 0.05 %, and saves a third of
 * the time. The codes testbench keeps 10 ps for its vector error.
 .option method=gear xtrtol=7 klu
-.tran 10p 44n 0 20p uic
+* The first load comes 9.1 ns into the run at tt and then one a symbol (8.89 ns); the (0,63)
+* window, four periods past the fourth load, ends at 40.2 ns, and the slow corners start the
+* divider up to 0.9 ns later.
+.tran 10p 41.5n 0 20p uic
 
 .control
 set num_threads=1

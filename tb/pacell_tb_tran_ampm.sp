@@ -155,8 +155,10 @@ XNM20  lo_m20 cki_m20 lo_m20 ckq_m20 top_m20 pa_m20 dr_m20 0 pacell m=26
 *-------------------------------------------------------------------------------
 * Analysis
 *-------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
-.tran 5p {tfirst+(nwait+nper)*per}
+* Trapezoidal with a 10 ps step: against gear with 5 ps at tt it moved every phase by at most
+* 0.023 deg and the vector error by 0.018 %, in 42 % less time
+.option method=trap reltol=1e-4
+.tran 10p {tfirst+(nwait+nper)*per}
 .csparam period={per}
 .csparam tstart={tfirst+nwait*per}
 .csparam nperiod={nper}

@@ -155,14 +155,14 @@ C {lab_pin.sym} 800 300 0 0 {name=l62 lab=EN}
 C {lab_pin.sym} 840 330 0 1 {name=l63 lab=S2}
 C {lab_pin.sym} 840 300 0 1 {name=l64 lab=VDD}
 T {M16: keeper, weak against M5 and M11} 760 345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 520 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 520 0 0 {name=M17 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} -180 490 0 1 {name=l65 lab=QB1_X}
 C {lab_pin.sym} -220 520 0 0 {name=l66 lab=RST_N}
 C {lab_pin.sym} -180 550 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} -180 520 0 1 {name=l68 lab=VSS}
-T {M17: opens the stack in reset} -260 565 0 0 0.18 0.18 {}
+T {M17: opens the stack in reset; twice M5, so a late strobe still settles EN} -260 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 520 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}

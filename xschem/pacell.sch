@@ -131,7 +131,7 @@ C {lab_pin.sym} -380 590 0 1 {name=l57 lab=DRIVE}
 C {lab_pin.sym} -420 620 0 0 {name=l58 lab=AO}
 C {lab_pin.sym} -380 650 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} -380 620 0 1 {name=l60 lab=VSS}
-T {M15, M16: taper 3.9 to M17, M18} -460 665 0 0 0.18 0.18 {}
+T {M15, M16: taper 3.5 to M17, M18} -460 665 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 620 0 0 {name=M16 l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
@@ -139,30 +139,30 @@ C {lab_pin.sym} -40 590 0 1 {name=l61 lab=VDDD}
 C {lab_pin.sym} -80 620 0 0 {name=l62 lab=AO}
 C {lab_pin.sym} -40 650 0 1 {name=l63 lab=DRIVE}
 C {lab_pin.sym} -40 620 0 1 {name=l64 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 620 0 0 {name=M17 l=0.13u w=12.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 620 0 0 {name=M17 l=0.13u w=10.8u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.64p ad=2.28p ps=18.8u pd=15.8u}
+as=2.376p ad=2.052p ps=17.36u pd=14.6u}
 C {lab_pin.sym} 300 590 0 1 {name=l65 lab=BOTTOM}
 C {lab_pin.sym} 260 620 0 0 {name=l66 lab=DRIVE}
 C {lab_pin.sym} 300 650 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 300 620 0 1 {name=l68 lab=VSS}
-T {M17: Rn 60 ohm, Wp/Wn 1.6 least Rn+Rp} 220 665 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 620 0 0 {name=M18 l=0.13u w=19.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
+T {M17: Rn 67 ohm, Wp/Wn 1.6 least Rn+Rp} 220 665 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 620 0 0 {name=M18 l=0.13u w=17.55u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.9p ad=3.9p ps=26.8u pd=26.8u}
+as=3.51p ad=3.51p ps=24.72u pd=24.72u}
 C {lab_pin.sym} 640 590 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 600 620 0 0 {name=l70 lab=DRIVE}
 C {lab_pin.sym} 640 650 0 1 {name=l71 lab=BOTTOM}
 C {lab_pin.sym} 640 620 0 1 {name=l72 lab=VDD}
-T {M18: Rp 103 ohm; a weaker pair spreads I from Q at (31,31)} 560 665 0 0 0.18 0.18 {}
+T {M18: Rp 114 ohm; a weaker pair spreads I from Q at (31,31)} 560 665 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 620 0 0 {name=C1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 590 0 1 {name=l73 lab=TOP}
 C {lab_pin.sym} 1500 650 0 1 {name=l74 lab=BOTTOM}
 T {C1: Cu 63.5 fF from the kit model} 1440 665 0 0 0.18 0.18 {}
 T {Clock load switched by the enable} -400 160 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 0 {name=MC1 l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 0 {name=MC1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -380 220 0 1 {name=l75 lab=MIDI}
 C {lab_pin.sym} -420 250 0 0 {name=l76 lab=CKI}
 C {lab_pin.sym} -380 280 0 1 {name=l77 lab=MIDI}
@@ -170,9 +170,9 @@ C {lab_pin.sym} -380 250 0 1 {name=l78 lab=VSS}
 T {MC1: a channel forms only while M2 holds MIDI low,
 so CKI slows with the number of I cells and
 tracks the faster driver edge at high code} -460 295 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 250 0 0 {name=MC2 l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 250 0 0 {name=MC2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -40 220 0 1 {name=l79 lab=MIDQ}
 C {lab_pin.sym} -80 250 0 0 {name=l80 lab=CKQ}
 C {lab_pin.sym} -40 280 0 1 {name=l81 lab=MIDQ}

@@ -232,3 +232,22 @@ the failures were met, with the cause and the fix that now stands.
        two-stage spine and the minimum-width row branches have about twice its source
        resistance, so each enabled load delays the clock twice as much and over-compensates
        the driver's AM-PM.
+     - The clock load is halved to 0.5/0.5 um. With the final inverter at nine tenths (next
+       entry), codes gives 1.46 % at tt, 3.41 % at ss_cold and 1.64 % at ff_cold.
+   * - 35
+     - (32,0) efficiency was 17.60 % at ff_cold in CI, under the 18 % limit.
+     - Wiring on each bottom plate (12.9 fF, most of it facing supply straps and the final
+       stage's Metal1), 226 fF of extracted wire on each clock tree, and drivers sized before
+       the clock load tracked the AM-PM.
+     - Supply straps and buses kept clear of the plates and the final stage contacted over the
+       middle half of its fingers (8.3 fF a plate), clock row branches at minimum width
+       (216 fF a tree), final inverter at nine tenths (12 to 10.8 um and 19.5 to 17.55 um)
+       and the clock load halved: 19.38 % at ff_cold.
+   * - 36
+     - setup_margin was 52.6 ps at ss_cold, under its 60 ps.
+     - With the two-stage spines LD reached the far rows 208 ps into the quarter in which both
+       clocks are high, 70 ps before CKI fell (115 ps before), and the reset device in series
+       with M5 slowed QB1's fall, so the I enables passed 390 ps after CKI fell. The celllatch
+       bench strobed at 150 ps and did not show it.
+     - M17 is twice M5 (1.6 um). The celllatch bench strobes 210 ps into the quarter; at
+       ss_cold its settling margin went from 101.6 to 132 ps.

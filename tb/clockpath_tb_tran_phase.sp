@@ -177,10 +177,11 @@ xcell6 enable cki_r6 enable ckq_r6 0 vdd_cells vdd_cells 0 pacell m=9
 ceni6 eni6 0 27f
 cenq6 enq6 0 27f
 
-* Trapezoidal with a 10 ps step: against gear with 5 ps at tt it moved the phase error by
-* 0.002 deg, the latch delay by 0.15 ps and the clock power by 0.01 %, in 36 % less time
+* Trapezoidal with a 20 ps step. At tt, trapezoidal 10 ps was within 0.002 deg of gear 5 ps
+* in phase error and 0.15 ps in latch delay; 20 ps was within 0.003 deg and 0.6 ps of 10 ps,
+* and 0.3 % in clock power, in 31 % less time.
 .option method=trap
-.tran 10p {tstop}
+.tran 20p {tstop}
 
 * ==============================================================================
 * Measurement

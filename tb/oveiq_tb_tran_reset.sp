@@ -10,7 +10,9 @@
 .param drive   = 2k
 .param ramp    = 2n
 .param release = 3n
-.param tstop   = 13.8n
+.param tstop   = 15.2n
+* The first load comes 7.2 to 8.6 ns after release, as the divider's start phase and the
+* corner fall; the output after it is judged from two periods later to the end.
 .csparam period  = {period}
 .csparam vsupply = {vdd}
 .csparam ramp    = {ramp}
@@ -190,7 +192,8 @@ xmatch rfout load 0 tmatch
 rload load 0 50
 
 .option method=gear
-.tran 10p {tstop} uic
+* A 20 ps step: this bench judges millivolts of silence and whole enables, not phase.
+.tran 10p {tstop} 0 20p uic
 
 * ==============================================================================
 * Measurement

@@ -115,8 +115,10 @@ CROSSED_BENCHES := startup clockpath celllatch pacell ampm reset
 
 .PHONY: crossed
 crossed: netlist cosim layout ## block testbenches at the crossed corners of tb/crossed (JOBS cores)
-	signoff sim tb/crossed/oveiq.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed/oveiq
-	signoff sim tb/crossed/cellarray.toml array --corner $(CROSSED),ss_cold -j $(JOBS) --out build/crossed/cellarray
+	@status=0; \
+	signoff sim tb/crossed/oveiq.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed/oveiq || status=1; \
+	signoff sim tb/crossed/cellarray.toml array --corner $(CROSSED),ss_cold -j $(JOBS) --out build/crossed/cellarray || status=1; \
+	exit $$status
 
 # ==============================================================================
 # Tests and sign-off

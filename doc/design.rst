@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. design.rst : design notes of the first transistor cut
+.. design.rst : design notes of the circuit that holds its corners
 .. ------------------------------------------------------------------------------
 
 ==========================
@@ -9,198 +9,387 @@ oveiq design notes
 1. Design
 =========
 
-oveiq divides a 1.8 GHz clock into four 900 MHz phases (quaddiv). A sign selector for each
-axis (signsel) passes PH0 or PH180 as the I clock and PH90 or PH270 as the Q clock, and a
-spine carries each axis clock across the 63-cell array. Each cell holds two enable latch pairs
-(celllatch) and a unit cell (pacell): an AO22 built as NAND2-NAND2, a two-stage driver and a
-63.4 fF cap_cmim whose bottom plate the driver switches. The top plates join at RFOUT, which a
-lumped T-match couples to 50 ohm. The SCPA loss model of L. Chen, "High Efficiency IQ-sharing
-Transmitter", MSc thesis, Delft University of Technology, 2016, section 3.3, sets R_opt, C1
-and the switch resistance, and section 2.2.5 of the same work describes the sharing of cells
-between I and Q.
+oveiq divides a 1.8 GHz clock into four 900 MHz phases (quaddiv), retimed in output latches
+clocked by the 1.8 GHz clock itself. A sign selector for each axis (signsel, a NAND-NAND gate
+with two select latches) passes PH0 or PH180 as the I clock and PH90 or PH270 as the Q clock,
+and a two-stage spine carries each axis clock to the drawn array (cellarray), where a trunk and
+seven row branches reach the cells. Each of the 63 slices holds two celllatch pairs (a
+retiming latch on the load strobe LD and a gating latch on the axis clock) and a unit cell
+(pacell): an AO22 built as NAND2-NAND2, a two-stage driver and a 63.4 fF cap_cmim whose bottom
+plate the driver switches. The top plates join at RFOUT, which a lumped T-match couples to
+50 ohm. The SCPA loss model of L. Chen, "High Efficiency IQ-sharing Transmitter", MSc thesis,
+Delft University of Technology, 2016, section 3.3, sets R_opt, C1 and the switch resistance,
+and section 2.2.5 of the same work describes the sharing of cells between I and Q.
 
-1.1 Changes from the plan
--------------------------
+Every figure below names the run that made it. *The test run of c2bdfd0* is ``make test``
+(``signoff run`` on signoff/cellarray.toml and signoff/oveiq.toml) on commit c2bdfd0, on
+8 cores of this machine, the circuit of these notes; *block run* means ``signoff sim`` of one
+bench at the corners named, on the commit named.
 
-Block runs moved the design away from the plan in the points below. Each change was made
-because a run showed the plan's version failing or costing more than it allows.
+1.1 Changes from the plan and the first cut
+-------------------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 22 34 44
 
    * - Item
-     - Plan
+     - Before
      - Now, and the run that showed why
    * - Load strobe
-     - LD is one pulse of W, the quarter in which both axis clocks are low, and the signs
-       load on LD too
-     - LD is one pulse of V, the quarter in which both axis clocks are high, for signs and
-       enables alike. Every gating latch is opaque then and passes the new enable when its own
-       clock falls, so the enable has half a period to settle. With the plan's strobe the
-       celllatch testbench showed the gated enable settling 17 ps after CK rose at ss_hot.
-       LD now reaches the cells 110 to 190 ps into the quarter, and any delay up to three
-       quarters of a period is safe, so its path no longer needs matching to the axis spines.
-   * - symgen
-     - clocks of the V and W domains, two clock gates, outputs LDS and LD
-     - one clock gate in the V domain; the W path is gone (164 devices, was 208)
-   * - celllatch
-     - retiming latch and gating latch of any static form
-     - two jam latches with long-channel keepers, 16 devices, because the whole-circuit
-       transient cost is proportional to the device count and the timing is now relaxed
-   * - Supplies
-     - one VDD
-     - VDDPA for the final inverters, VDDD for the AO22 and pre-driver, VDDCK for the clock
-       path (quaddiv, symgen, signsel, spines, celllatch), so that the testbenches measure each
-       part and the 38 mA driver currents stay off the clock supply
-   * - Driver and load
-     - Rs 3 ohm, R_opt 15 ohm, T-match L1 12.2 nH, C2 6.3 pF, L2 2.8 nH
-     - Rs 1.2 ohm (final inverter 13/21 um), R_opt 20 ohm, L1 12.54 nH, C2 5.24 pF, L2 2.8 nH.
-       The stronger driver holds the AM-PM of the array to about 2 degrees at half scale, and
-       the higher R_opt lets the loaded T-match settle with a 1 ns time constant (design
-       failures 12 to 14).
+     - LD in the quarter in which both axis clocks are low, signs loaded with it
+     - LD in the quarter in which both axis clocks are high, for signs and enables alike;
+       every gating latch is opaque then and passes its enable when its own clock falls.
+   * - quaddiv
+     - four latches in a ring, outputs straight to the selectors
+     - the ring's outputs are retimed in latches clocked by CKP and CKN, so each phase edge is
+       timed by the 1.8 GHz clock (section 3).
+   * - signsel
+     - two transmission gates
+     - a NAND-NAND gate whose two select latches are loaded by LD and parked by RST_N.
    * - Spines
-     - sized for 0.4 pF and 40 ps edges
-     - final stage reduced to 6 parallel 9.2/4.4 um devices for the 0.36 pF that a row tree
-       presents, which saves clock power
-   * - Dummy cells
-     - dummy cells
-     - a dummy unit capacitor at each end of each row, plates grounded, since a dummy driver
-       would only add devices to every run
-   * - quaddiv latches
-     - single-ended static latches
-     - each latch drives Q and QB from its own clocked inverter, with slightly unequal keepers
-       so that the ring cannot rest with Q equal to QB at power-up (design failures 4 to 6),
-       and a dummy inverter on PH90, PH180 and PH270 that copies the load of symgen on PH0
+     - one tapered chain
+     - two stages of separate devices; the same cell drives LD.
+   * - Reset
+     - none
+     - RST_N, shared with the allocator, parks both select gates, clears the 126 latches and
+       holds the symbol count at 2 (section 6).
+   * - Unit cell
+     - final inverter 13/21 um, plain clock taps
+     - final inverter 10.8/17.55 um (Rs 1.44 ohm at tt), AO22 0.7/1.1 um, and on each clock
+       tap a 0.5/0.5 um MOS whose channel forms only while the cell is enabled (section 4).
+   * - Supplies
+     - ideal sources
+     - 1 nH and 0.2 ohm a bond wire, on-chip MOS decoupling of 2.84 nF (section 5).
+   * - Array
+     - schematic with estimated wire loads
+     - drawn in Magic (cellarray), extracted for capacitance, and simulated from that
+       extraction in every whole-circuit bench (section 7).
 
 2. Block runs
 =============
 
-The figures below come from the block testbenches at the corner given. The pacell and
-celllatch testbenches run in CI at every corner; the quaddiv, spine, symgen and signsel figures
-come from characterisation decks of the first cut that are not kept in the project.
+Each block figure below comes from a bench that CI runs at every corner of the lock (tt
+1.2 V 27 C; ss_hot 1.08 V 105 C; ss_cold 1.08 V -40 C; ff_cold 1.32 V -40 C). The figures are
+those of the run of ``make test`` on commit c2bdfd0 (section 10), in which the clock-path and
+reset benches still ran in 10 ps steps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 38
+   :widths: 40 12 12 12 12 12
 
-   * - Figure
+   * - Figure (bench)
      - tt
      - ss_hot
-     - Run
-   * - Rn / Rp of one final inverter (ohm)
-     - 55.1 / 95.6
-     - 82.0 / 139.2
-     - pacell testbench, CI run
-   * - Rs, 63 drivers in parallel (ohm)
-     - 1.20
-     - 1.76
-     - pacell testbench, CI run
-   * - Cu from the kit model (fF)
-     - 63.5
-     - 69.8
-     - pacell testbench, CI run
-   * - Energy a period from both supplies, less the charge into Cu (fJ)
-     - 184
-     - 144
-     - pacell testbench, CI run
-   * - I to Q delay difference of one cell (ps)
-     - -0.75
-     - -0.99
-     - pacell testbench, CI run
-   * - celllatch CK input / LD input (fF)
-     - 1.36 / 1.45
-     - 1.31 / 1.40
-     - celllatch testbench, CI run
-   * - celllatch gated enable settled before CK rises (ps)
-     - 361
-     - 252
-     - celllatch testbench, CI run
-   * - quaddiv latch clock to output (ps), limit 111 at ss_hot
-     - 65.8
-     - 103.3
-     - characterisation of the first cut, not kept
-   * - quaddiv power with 25 fF a phase (uW)
-     - 443
-     - 351
-     - characterisation of the first cut, not kept
-   * - symgen power / one signsel power (uW)
-     - 89.7 / 37.0
-     - 70.7 / 29.6
-     - characterisation of the first cut, not kept
-   * - signsel PHA or PHB to CKX (ps)
-     - 105.7
-     - 163 to 168
-     - characterisation of the first cut, not kept
-   * - LD width at symgen, one pulse a symbol (ps)
-     - 308 to 335
-     - 306 to 347
-     - characterisation of the first cut, not kept
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Rn / Rp of one final inverter, ohm (pacell)
+     - 67.4 / 113.5
+     - 100.7 / 165.5
+     - 84.7 / 145.3
+     - 52.3 / 75.1
+     -
+   * - Rs, 63 drivers in parallel, ohm (pacell)
+     - 1.44
+     - 2.11
+     - 1.83
+     - 1.01
+     - at most 5
+   * - Cu from the kit model, fF (pacell)
+     - 63.4
+     - 69.7
+     - 69.7
+     - 57.2
+     -
+   * - Energy a period, less the charge into Cu, fJ (pacell)
+     - 155.5
+     - 121.0
+     - 121.8
+     - 198.4
+     -
+   * - Crowbar energy of the final inverter a period, fJ (pacell)
+     - 3.0
+     - 1.8
+     - 0.4
+     - 5.2
+     -
+   * - Clock tap load, cell idle / enabled, fF (pacell)
+     - 1.72 / 4.43
+     - 1.70 / 4.05
+     - 1.68 / 3.95
+     - 1.75 / 4.81
+     -
+   * - Vector error over 14 codes, nominal array, % (ampm)
+     - 2.84
+     - 3.78
+     - 4.01
+     - 2.44
+     - at most 4.5
+   * - Gated enable delay after CK falls / settled before CK rises, ps (celllatch, strobe
+       210 ps into the quarter)
+     - 168 / 323
+     - 292 / 170
+     - 371 / 132
+     - 96 / 414
+     - margin at least 60
+   * - quaddiv latch clock to output, ps (clockpath)
+     - 62.9
+     - 99.8
+     - 98.1
+     - 43.9
+     - at most 111
+   * - signsel phase to axis clock, ps (clockpath)
+     - 102
+     - 164
+     - 164
+     - 69
+     -
+   * - Sign-change margin of the select gates, ps (clockpath)
+     - 365
+     - 96
+     - 77
+     - 430
+     - at least 50
+   * - LD width at symgen / LD delay after the quarter starts, ps (clockpath)
+     - 397 / 120
+     - 390 / 219
+     - 379 / 232
+     - 352 / 83
+     -
+   * - Clock path power, all enables high, mW: divider, strobe, selectors, spines, latches
+       (clockpath)
+     - 2.82: 0.55, 0.09, 0.26, 1.79, 0.13
+     - 2.19
+     - 2.17
+     - 3.57
+     -
+   * - I-to-Q phase error at the rows, nominal, deg (clockpath)
+     - 0.05
+     - -0.40
+     - -0.36
+     - 0.07
+     -
+   * - Divider start-up after VDD reaches 90 %, periods (startup)
+     - 1.28
+     - 0.44
+     - 0.98
+     - 0.03
+     - at most 4
+   * - Peak output of the drawn array at (63,0), bench clocks, dBm (array, extracted)
+     - 9.87
+     - 8.68
+     -
+     - 10.28
+     - at least 5
 
+The clock-path power in the clockpath bench has every enable high, so every cell's clock
+load is switched in; at (32,0) in the codes bench the whole VDDCK supply draws 2.87 mW at tt.
 
-3. Whole circuit at the typical corner
-======================================
+3. Clock path under mismatch
+============================
 
-The whole circuit runs as transistors in ngspice, with the allocator acting through d_cosim
-(Icarus) on the core's own SYMCLK. The figures below are from the CI run of
-``signoff run signoff/oveiq.toml`` at tt (1.2 V, 27 C), on the schematic with estimated wire
-loads.
+The first cut spread the phase of full-scale I over full-scale Q from 87.8 to 95.1 deg over
+eight mismatch samples. The clockpath bench (quaddiv, symgen, both signsel, the three spines,
+and a row of real latches and cells on each row node, about 14 ns) prints the phase of CKQ
+against CKI less a quarter period at the divider, after the selectors, after the spines and at
+the far row, for each of the four sign combinations. The table gives the sigma of each, over
+32 samples at tt, and in brackets what each stage adds in quadrature.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 22 26 26 26
 
-   * - Figure
-     - Value
-     - Plan
-     - Testbench
-   * - Peak output at (63,0)
-     - 9.95 dBm
-     - 9.9 dBm
-     - fullscale
-   * - Efficiency at (63,0)
-     - 40.2 %
-     - 44 %
-     - fullscale
-   * - Supply power at (63,0): output stage, drivers, clock path
-     - 24.6 mW: 13.7, 8.13, 2.78
-     - 22 mW
-     - fullscale
-   * - Phase of I over Q, amplitude of I over Q
-     - 89.98 deg, 0.003 dB
-     - 90 deg
-     - fullscale
-   * - Efficiency at (32,0), eight periods holding one load
-     - 21.1 %
-     - 24 %
-     - codes
-   * - Supply power at (32,0): output stage, drivers, clock path
-     - 12.2 mW: 5.33, 4.15, 2.74
-     -
-     - codes
-   * - Vector error, worst of seven codes
-     - 2.96 % at (31,31)
-     - 2.3 % at (0,63)
-     - codes
-   * - Phase of (32,0) against (63,0) (AM-PM at half scale)
-     - -2.4 deg
-     -
-     - codes
-   * - Narrowest load strobe at any row, settling margin of the gated enables
-     - 306 ps, 362 ps
-     - 150 ps, 60 ps at ss_hot
-     - codes
-   * - Cells claimed by both axes, cut axis clock pulses, widest bottom plate pulse across (63,0) to (0,63)
-     - 0, 0, 545.5 ps
-     - 0, 0, 575.6 ps
-     - codes
+   * - Stage
+     - Before (clockpath bench, 32 samples, commit 6fead6c)
+     - After, first cell (32 samples, commit 098db21)
+     - Now (test run of c2bdfd0)
+   * - quaddiv outputs
+     - 0.96 to 1.29 deg
+     - 0.26 to 0.29 deg
+     - 0.24 to 0.29 deg
+   * - after signsel
+     - 1.25 to 1.34 (+0.38 to 0.80) deg
+     - 0.42 to 0.50 (+0.33 to 0.41) deg
+     - 0.47 to 0.52 (+0.39 to 0.43) deg
+   * - after the spines, at the rows
+     - 1.46 to 1.83 (+0.58 to 1.34) deg
+     - 0.49 to 0.61 (+0.25 to 0.36) deg
+     - 0.65 to 0.67 (+0.42 to 0.44) deg
+   * - worst combination, 3 sigma about the mean
+     - -7.55 to 6.98 deg
+     - -1.92 to 2.77 deg
+     - -2.64 to 2.84 deg (limit +/-3)
 
-4. Budgets
+The divider now retimes its four outputs in latches clocked by CKP and CKN, so each phase
+edge is timed by the 1.8 GHz clock rather than by the ring's small latches. The selectors
+became NAND-NAND gates and each spine two stages of separate devices, both with more device
+area where the edges are made (every channel stays at 0.13 um). The
+spine's share grew from the second column to the third when the cell gained its switched clock
+load: the spine now drives more charge, and its last stage is what sets the edge. The eight
+fullscale samples of the same run give I over Q from 88.19 to 91.27 deg (row
+iq_phase_mismatch, 87 to 93) and amplitudes within 0.018 dB.
+
+4. Unit cell and AM-PM
+======================
+
+A switching driver charges its capacitor against the idle cells' capacitors, so its edge slows
+as the code falls; at tt the first cut's (32,0) lagged (63,0) by 2.4 deg, and the function row
+failed at both slow corners. Each clock tap now carries a 0.5/0.5 um NMOS whose source and
+drain are the NAND's middle node: its channel forms only while the enable holds that node low,
+so the axis clock slows by the same amount per enabled cell and delays high codes as the
+drivers do. The size came from the codes runs: 1.0/0.5 um, sized against the first spine,
+over-compensated by 3.4 deg at (32,0) once the spine had two stages (design failure 34), and
+0.5/0.5 um leaves (32,0) 0.45 deg ahead of (63,0) at tt, 1.5 and 1.7 deg behind at ss_hot and
+ss_cold, and 0.86 deg ahead at ff_cold (test run of c2bdfd0). Nothing is trimmed.
+
+A split pre-driver that keeps the final devices from conducting together was built and
+measured: the final inverter's crowbar energy is only 3 fJ a period at tt and 5 fJ at ff_cold
+(pacell), and the dead time raised the ss_cold vector error from 3.96 to 6.05 % (design failure
+16), so the shared gate stays. The final inverter was taken to nine tenths (10.8/17.55 um)
+for the back-off efficiency at ff_cold, which the halved clock load pays back in AM-PM.
+
+5. Supplies and decoupling
+==========================
+
+Every whole-circuit bench and the array bench feed the three supplies through bond wires of
+1 nH and 0.2 ohm a pin from ideal board sources: VDDPA on 2 pins, VDDD on 2, VDDCK on 1. VSS is
+down-bonded to the exposed pad, which also returns the 50 ohm load, so its inductance is left
+out. oveiq_core carries PMOS decoupling (spice/decap.sp, 12.3 fF/um2 at 1.2 V): VDDPA 100 pF
+direct and 700 pF behind 0.8 ohm, VDDD 400 pF and 1.2 nF behind 0.55 ohm, VDDCK 40 pF and
+400 pF behind 2 ohm, 2.84 nF and 0.23 mm2 of gate in all. The bulk banks put the resonance with
+the bond wires well below the carrier and their silicided poly resistors damp it; the supply
+bench (tb/decap_tb_ac_supply.sp, no row) shows the impedance of each rail.
+
+6. Power-up and reset
+=====================
+
+RST_N, shared with the allocator's reset, parks both gates of each sign selector, clears the
+retiming and gating latches of all 126 celllatch, and holds the symbol count at 2 with the
+strobe flops cleared, so SYMCLK first rises two PH0 falls after release and the first load
+takes the allocator's first code. The reset bench ramps all three supplies in 2 ns with the
+clock running and the enables held high, releases RST_N at 3 ns and runs to 15.2 ns. In the test
+run of c2bdfd0 (at 10 ps steps and 13.8 ns), at every corner: no selector had both gates open
+at any time after the supply passed 0.3 V, no gated enable rose before the first load, and the
+output stayed within 1.4 to 4.6 mV after the ramp's own ringing had settled (limit 8 mV, half
+an LSB); the first load came 8.2 to 8.6 ns after release. The row that shows the cells start
+after that load (reset_release) had no value at ss_hot and ss_cold in that run, whose end came
+too soon after the load; the bench now runs to 15.2 ns, and gave 512 mV at ss_hot and 725 mV
+at tt in block runs of commit 290d8bd.
+
+7. The drawn array
+==================
+
+cellarray is one Magic Tcl script (layout/cellarray.tcl) that places the devices of pacell from
+Magic's sg13g2 generators: 63 cells of 12 x 13 um in seven rows of nine, logical cell k at the
+row and column of the dacarray order that cancels a linear gradient, a dummy capacitor at each
+row end, the RFOUT top-plate bus on TopMetal1, and the CKI and CKQ trunks with their seven row
+branches from the array centre, a grounded Metal3 shield between the two. The array measures
+132 x 91 um (12,078 um2 in the test run of c2bdfd0) and passes the kit's KLayout DRC and LVS;
+``make layout`` takes about a second and writes the .mag and GDS under build/. The extraction
+for simulation is the project's own (layout/cellarray_extract.tcl): capacitance only, a
+0.01 fF threshold, the array flattened and each device's fingers merged into one device with
+m, which gives the array bench the same output within 0.003 dB as the per-finger extraction in
+a quarter of the time. Each bottom plate carries 8.3 fF of wiring and each clock tree 216 fF.
+The celllatch pairs and the spines stay in SPICE in dacarray with the LD branch and latch-tap
+loads estimated from the drawn branches (17.9 fF and 3.9 ohm a row).
+
+8. Whole circuit over the corners
+=================================
+
+The whole circuit runs as transistors in ngspice with the drawn array taken from its
+extraction and the allocator acting through d_cosim (Icarus) on the core's own SYMCLK, all
+supplies through the package model. The figures are from the run of ``make test`` on commit
+c2bdfd0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 16
+
+   * - Figure (bench)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Vector error, worst of seven codes, % (codes)
+     - 1.46 (31,31)
+     - 3.63 (0,63)
+     - 3.84 (0,63)
+     - 1.64 (31,31)
+     - 3 at tt, 6
+   * - Efficiency at (32,0), % (codes)
+     - 21.38
+     - 21.24
+     - 21.87
+     - 19.38
+     - at least 18
+   * - Supply power at (32,0), mW: output stage, drivers, clock path (codes)
+     - 11.78: 5.43, 3.47, 2.87
+     - 9.17: 4.19, 2.69, 2.29
+     - 9.12: 4.12, 2.72, 2.28
+     - 14.26: 6.24, 4.42, 3.60
+     -
+   * - Peak output at (63,0), dBm (fullscale)
+     - 9.81
+     - 8.58
+     - 8.69
+     - 10.25
+     - at least 5
+   * - Efficiency at (63,0), % (fullscale)
+     - 41.08
+     - 40.28
+     - 43.38
+     - 36.91
+     - at least 30 (40 at tt, stretch)
+   * - Supply power at (63,0), mW: output stage, drivers, clock path (fullscale)
+     - 23.21: 13.68, 6.58, 2.96
+     - 17.84: 10.35, 5.14, 2.35
+     - 16.97: 10.10, 4.52, 2.35
+     - 28.66: 15.91, 9.01, 3.74
+     - 26 at tt
+   * - Phase of full-scale I over Q, deg (fullscale)
+     - 89.79
+     - 87.83
+     - 87.74
+     - 89.89
+     - 87 to 93
+   * - Narrowest load strobe at any row, ps (codes)
+     - 395
+     - 386
+     - 371
+     - 351
+     - at least 150
+   * - Gated enables settled before their clock rises, ps (codes)
+     - 303
+     - 114
+     - 73
+     - 390
+     - at least 60
+   * - Widest bottom-plate pulse across (63,0) to (0,63), ps (codes)
+     - 541
+     - 529
+     - 515
+     - 549
+     - at most 575.6
+   * - Load deviations, cells claimed twice, cut clock pulses (codes)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0
+
+Under the kit's mismatch (eight fullscale samples at tt) I over Q lies between 88.19 and
+91.27 deg and within 0.018 dB in amplitude, the peak output between 9.80 and 9.81 dBm.
+``make corners`` prints these tables from its own runs, and ``make pex`` prints codes at tt on
+the schematic array beside the extracted one.
+
+9. Budgets
 ==========
 
-The plan's budgets are compared below with the same CI run at tt. The clock path is the VDDCK
-supply (quaddiv, symgen, both signsel, the three spines and 126 celllatch); the drivers are the
-VDDD supply (AO22 and pre-driver of 63 pacells); the output stage is VDDPA.
+The plan's budgets against the same run at tt. The clock path is the VDDCK supply (quaddiv,
+symgen, both signsel, the three spines and 126 celllatch), the drivers the VDDD supply (AO22
+and pre-driver of 63 pacells), the output stage VDDPA.
 
 .. list-table::
    :header-rows: 1
@@ -208,99 +397,214 @@ VDDD supply (AO22 and pre-driver of 63 pacells); the output stage is VDDPA.
 
    * - Quantity
      - Budget
-     - First cut
+     - Now
      - Status
    * - Clock path power at (63,0)
      - 2.5 mW
-     - 2.78 mW
-     - over by 0.28 mW
+     - 2.96 mW
+     - over by 0.46 mW; the switched clock loads of the 63 enabled cells cost about 0.2 mW
    * - Driver power at (63,0)
      - 6 mW
-     - 8.13 mW
-     - over; the driver was made 2.5 times stronger against AM-PM
+     - 6.58 mW
+     - over by 0.58 mW; the drivers were kept strong against AM-PM
    * - Rs, 63 drivers in parallel
      - about 3 ohm, at most 5 at ss_hot
-     - 1.20 ohm, 1.76 at ss_hot
+     - 1.44 ohm, 2.11 at ss_hot
      - met
-   * - I to Q skew
+   * - I to Q skew at tt, nominal
      - at most 4 ps
-     - 0.06 ps (89.98 deg)
+     - 0.6 ps (89.79 deg)
      - met
    * - quaddiv latch delay at ss_hot
      - under 111 ps
-     - 103 ps
-     - met, with little margin
-   * - CPU time, fullscale and codes at tt
-     - 6 and 12 minutes
-     - 16 and 25 minutes
-     - over (section 6)
+     - 99.8 ps
+     - met
+   * - Efficiency margin on every corner
+     - 1 % above each limit
+     - 1.38 % at (32,0) ff_cold, 6.9 % at (63,0) ff_cold
+     - met
 
-5. Efficiency at (32,0) at ss_hot
-=================================
+10. Simulation settings and CPU time
+====================================
 
-The block runs at ss_hot (1.08 V, 105 C, ss, worst-case capacitors) scale the (32,0) figures
-of the tt run as follows. The output falls with VDD squared and with the higher switch
-resistance (Rs 1.76 ohm against 1.20), and the 10 % larger C1 detunes the T-match by about
-0.1 dB, which gives 1.94 mW against 2.57 mW. The output stage's own losses (2.76 mW at tt) scale
-with C1 VDD squared to 2.46 mW. The drivers scale with the pacell energy (144 fJ against 184 fJ)
-to 3.23 mW, and the clock path with the celllatch, quaddiv and symgen powers (about 0.80) to
-2.19 mW. The projection is therefore 1.94 / (1.94 + 2.46 + 3.23 + 2.19) = 19.8 %, above the
-19.5 % at which the plan is to be revised and above the 18 % limit.
+The whole-circuit benches use gear integration with KLU and xtrtol 7 (XSPICE lowers trtol to 1
+when A devices are present). codes keeps a 10 ps step for its vector error; fullscale takes
+20 ps, which moved the output by 0.011 dB, the I-over-Q phase by 0.09 deg and the efficiency
+by 0.05 % against a reltol of 3e-4 (40 ps saved only 5.5 % more and moved the phase by
+0.12 deg). The clock-path and ampm benches take trapezoidal steps of 20 and 10 ps, each
+compared with the gear reference in the deck's own comment. Every whole-circuit run starts
+from zero with the supplies ramping; the first load comes 9.1 ns in at tt, and each bench
+ends one window after its last measurement.
 
-The codes testbench at ss_hot in the same CI run gives 21.4 % (2.04 mW out of 9.51 mW), so the
-projection is the more pessimistic of the two. At ff_cold the drivers and the clock path cost
-more and the run gives 18.5 %, the lowest of the four corners and the closest to the limit.
-
-6. Simulation time
-==================
-
-Each bench was timed at tt on one thread, in the CI run, from the start of its ngspice run to
-the end of its log. The plan allowed 6 minutes for fullscale and 12 for codes. Both are over,
-because every PSP device is evaluated at every Newton iteration (about 6.5 us each) and the
-whole circuit holds about 3,500 of them; the CI run of all benches, corners, samples and the planted
-fault took 37 minutes (2,209 s) on 8 cores in the last .ci/run on a clean clone.
+Each run is single-threaded. The table gives the time of each run at tt in the ``make test``
+of commit c2bdfd0 on 8 cores (from the start of its deck to the end of its measurement), and
+the sum over all its corners and samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 22 22 14 10 16
 
    * - Bench
      - Simulated
-     - CPU time
-     - Note
+     - At tt
+     - Runs
+     - All runs
    * - codes
-     - 95 ns, nine symbols
-     - 24.7 min
-     - about 3,500 MOS devices; the limit set for CI is 90 min
+     - 77 ns, eight symbols
+     - 16.0 min
+     - 4
+     - 63.6 min
    * - fullscale
-     - 58 ns, five symbols
-     - 16.2 min
-     - run 12 times in CI (four corners, eight mismatch samples)
+     - 41.5 ns, four symbols
+     - 6.7 min
+     - 12
+     - 78.5 min
+   * - clockpath
+     - 14 ns
+     - 42 s
+     - 36
+     - 26.8 min
+   * - reset
+     - 13.8 ns
+     - 191 s
+     - 4
+     - 12.8 min
+   * - ampm
+     - 14 lanes of cells
+     - 160 s
+     - 4
+     - 10.0 min
+   * - array (cellarray)
+     - (63,0), settled
+     - 110 s (block run)
+     - 3
+     - about 5.5 min
    * - startup
-     - 12 ns, quaddiv with its next stages
-     - 19 s
-     -
-   * - pacell
-     - 6.7 ns, four cells
-     - 2 s
-     -
-   * - celllatch
-     - 11.3 ns, one cell
-     - 1 s
-     -
+     - 12 ns
+     - 31 s
+     - 4
+     - 2.1 min
+   * - pacell, celllatch
+     - 6.7 and 17.4 ns
+     - 3 s, 1 s
+     - 8
+     - 0.3 min
 
-7. Open points
-==============
+The whole ``make test`` of that commit took 1,734 s (28.9 min) of wall time on 8 cores and
+201 CPU-minutes (user time), one over the 200 aimed at. Since then the clock-path bench takes
+20 ps steps (29 s a run at tt in a block run of commit 290d8bd, 43 s before) and the reset
+bench 20 ps steps over 15.2 ns (153 s a run), which takes about 11 CPU-minutes off. .ci/run
+prints its own wall and CPU time at the end of each run.
 
-The vector error misses the 6 % of the function row at ss_hot (6.60 %) and ss_cold (6.92 %),
-worst at (31,31), while ff_cold gives 1.16 %. The cause is the AM-PM of design failure 12,
-which grows as the final inverters slow down. It is listed in ``signoff/pending``.
+11. Open points
+===============
 
-The eight mismatch samples of fullscale keep I and Q within 0.013 dB of each other, but the
-phase of I over Q spreads from 87.8 to 95.1 degrees. The iq_phase row is judged at the corners
-only, where it lies within 0.2 degree of 90, so the spread under mismatch is not yet a failing
-row. It points at the divider's latches and is to be studied with the corners and mismatch.
+At the slow corners the phase of full-scale I over Q is 87.7 to 87.8 deg, within the 87 to 93
+of iq_phase by 0.7 deg, and (0,63) carries the worst vector error there (3.6 and 3.8 %). The
+clock-path bench puts only -0.4 deg of it in the clock path, and the extracted CKI and CKQ
+trees carry 213 and 211 fF, so the rest lies between the row nodes and the outputs of the
+cells; it has not been traced yet.
 
-The clock path (2.78 mW) and the drivers (8.13 mW) are over the plan's budgets, and ff_cold
-leaves the (32,0) efficiency only 0.5 % above its limit.
+The setup margin of the gated enables at ss_cold is 73 ps against 60 ps. LD reaches the
+rows late in its quarter at the slow corners (232 ps after the quarter starts at the centre
+row at ss_cold), so
+the I enables ride on the retiming latch; an earlier strobe would widen it.
 
+The clock path (2.96 mW) and drivers (6.58 mW) stay over the plan's budgets at tt, and the
+crossed corners of the specification's ranges are run by ``make crossed`` outside CI
+(section 12).
+
+12. Crossed corners
+===================
+
+``make crossed`` runs each block's shortest bench once, outside CI, at the crossings that the
+specification's ranges allow (tb/crossed): ff_hot_low (ff, 1.08 V, 105 C, best-case passives),
+ss_cold_high (ss, 1.32 V, -40 C, worst-case), ss_hot_bcs (ss, 1.08 V, 105 C, best-case
+passives), ff_cold_wcs (ff, 1.32 V, -40 C, worst-case passives), sf_hot_low (sf, 1.08 V,
+105 C) and fs_cold_high (fs, 1.32 V, -40 C), and the array bench at these and ss_cold. The
+locked corners stay as they are. The figures below are from that run on commit c2bdfd0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 11 11
+
+   * - Row (bench)
+     - ff_hot_low
+     - ss_cold_high
+     - ss_hot_bcs
+     - ff_cold_wcs
+     - sf_hot_low
+     - fs_cold_high
+   * - divider_startup, periods (startup)
+     - 0.78
+     - 0.78
+     - 0.44
+     - 0.03
+     - 1.30
+     - 0.77
+   * - ampm_spread, % (ampm), at most 4.5
+     - 3.51
+     - 2.21
+     - **4.74**
+     - 1.79
+     - 3.51
+     - 2.43
+   * - driver_resistance, ohm (pacell)
+     - 1.56
+     - 1.28
+     - 2.11
+     - 1.01
+     - 1.74
+     - 1.21
+   * - gating_settle, ps (celllatch)
+     - 327
+     - 333
+     - 170
+     - 414
+     - 268
+     - 367
+   * - divider_latch_delay, ps (clockpath)
+     - 70
+     - 59
+     - 100
+     - 44
+     - 91
+     - 48
+   * - sign_change_margin, ps (clockpath)
+     - 359
+     - 375
+     - 93
+     - 428
+     - 252
+     - 400
+   * - I-to-Q phase error at the rows, deg (clockpath)
+     - -0.03
+     - 0.23
+     - -0.38
+     - 0.27
+     - -0.14
+     - 0.25
+   * - reset_silence, mV (reset)
+     - 1.13
+     - 2.85
+     - 1.86
+     - 2.30
+     - 1.78
+     - 1.99
+   * - reset_release, mV (reset)
+     - 605
+     - 821
+     - 503
+     - 805
+     - 511
+     - 814
+
+latch_failures, reset_enables and reset_gate_overlap are 0 at every crossed corner.
+
+One row misses: ampm_spread at ss_hot_bcs, 4.74 % against the project's 4.5 %, worst at
+(31,31), which leads (63,0) by 2.7 deg. The switched clock load slows the clock by an amount
+set by the spine's drive, a MOS corner, while the driver's AM-PM follows Cu, a capacitor corner;
+with slow MOS and best-case capacitors the compensation overshoots, where ss_cold with
+worst-case capacitors is under-compensated by 1.7 deg at (32,0). It is listed in
+``signoff/pending``; the function row of the whole circuit (6 %) was not run at the crossed
+corners.

@@ -24,31 +24,53 @@ two signs, clocked at 112.5 MS/s by the divider's own symbol clock.
 
 ## 2. Results
 
-The table gives the figures of the first transistor cut at the typical corner (tt, 1.2 V,
-27 C), from the CI run of `signoff run signoff/oveiq.toml` on this commit. Every figure is
-simulated on the schematic with estimated wire loads; nothing is extracted yet. Each row names
-its testbench.
+The table gives every row of the specification and of the project, as the minimum and maximum
+over the corners of the lock (tt 1.2 V 27 C, ss_hot 1.08 V 105 C, ss_cold 1.08 V -40 C,
+ff_cold 1.32 V -40 C) or over the mismatch samples at tt. The figures are from the run of
+`make test` on commit c2bdfd0; CI runs the same benches on every commit. *Extracted* means
+that the bench simulates the drawn array (cellarray) from its extraction, capacitance only,
+with the rest of the core from its schematics; *schematic* means that the bench has no drawn
+part.
 
-| Figure | Limit | Value | Source |
-|---|---|---|---|
-| Peak output at (63,0), 50 ohm | at least 5 dBm | 9.95 dBm | fullscale, schematic |
-| Efficiency at (63,0), drivers and divider included | at least 30 % (stretch 40 %) | 40.2 % | fullscale, schematic |
-| Efficiency at (32,0) | at least 18 % | 21.1 % | codes, schematic |
-| Full-scale I over Q amplitude | within 0.15 dB | 0.003 dB | fullscale, schematic |
-| Phase of full-scale I over Q | 87 to 93 deg | 89.98 deg | fullscale, schematic |
-| Supply power at (63,0) | at most 26 mW | 24.6 mW | fullscale, schematic |
-| Vector error, seven codes, tt | at most 3 % | 2.96 % at (31,31) | codes, schematic |
-| Divider start-up after VDD reaches 90 % | at most 4 periods | 0.95 | startup, schematic |
-| Output power and phase, (63,0) | | 9.95 dBm, 0 deg (reference) | codes, schematic |
-| Output power and phase, (0,63) | | 9.93 dBm, -89.86 deg | codes, schematic |
-| Output power and phase, (31,31) | | 6.64 dBm, -47.21 deg | codes, schematic |
-| Output power and phase, (-20,17) | | 2.25 dBm, -142.82 deg | codes, schematic |
+| Row | Figure | Limit | Min | Max | Over | Array |
+|---|---|---|---|---|---|---|
+| function_typ | vector error, seven codes | at most 3 % at tt | 1.46 % | 1.46 % | tt | extracted |
+| function | vector error, seven codes | at most 6 % | 1.46 % | 3.84 % | 4 corners | extracted |
+| pout_peak | output at (63,0) into 50 ohm | at least 5 dBm | 8.58 dBm | 10.25 dBm | 4 corners | extracted |
+| eff_peak | efficiency at (63,0) | at least 30 % | 36.91 % | 43.38 % | 4 corners | extracted |
+| eff_peak_typ (stretch) | efficiency at (63,0) | at least 40 % at tt | 41.08 % | 41.08 % | tt | extracted |
+| eff_backoff | efficiency at (32,0) | at least 18 % | 19.38 % | 21.87 % | 4 corners | extracted |
+| iq_amplitude | I over Q amplitude | within 0.15 dB | 0.004 dB | 0.017 dB | 8 samples | extracted |
+| iq_phase | I over Q phase | 87 to 93 deg | 87.74 deg | 89.89 deg | 4 corners | extracted |
+| iq_phase_mismatch | I over Q phase | 87 to 93 deg | 88.19 deg | 91.27 deg | 8 samples | extracted |
+| supply_power | supply power at (63,0) | at most 26 mW at tt | 23.21 mW | 23.21 mW | tt | extracted |
+| divider_startup | periods to start after VDD | at most 4 | 0.03 | 1.28 | 4 corners | schematic |
+| ld_width | narrowest load strobe at the rows | at least 150 ps | 351 ps | 395 ps | 4 corners | extracted |
+| setup_margin | gated enables settled before their clock | at least 60 ps | 73 ps | 390 ps | 4 corners | extracted |
+| double_claims | cells claimed by both axes | 0 | 0 | 0 | 4 corners | extracted |
+| short_clock_pulses | cut axis clock pulses | 0 | 0 | 0 | 4 corners | extracted |
+| merged_pulse | widest bottom-plate pulse, (63,0) to (0,63) | at most 575.6 ps | 515 ps | 549 ps | 4 corners | extracted |
+| load_deviations | enable moves and clock rests out of place | 0 | 0 | 0 | 4 corners | extracted |
+| ampm_spread | vector error, 14 codes, nominal array | at most 4.5 % | 2.44 % | 4.01 % | 4 corners | schematic |
+| driver_resistance | Rs of 63 drivers | at most 5 ohm | 1.01 ohm | 2.11 ohm | 4 corners | schematic |
+| gating_settle | celllatch enable settled before CK | at least 60 ps | 132 ps | 414 ps | 4 corners | schematic |
+| latch_failures | celllatch failures | 0 | 0 | 0 | 4 corners | schematic |
+| clock_phase_mismatch | I-to-Q phase error at the rows, 3 sigma | within 3 deg | -2.64 deg | 2.84 deg | 32 samples | schematic |
+| divider_latch_delay | quaddiv latch clock to output | at most 111 ps | 43.9 ps | 99.8 ps | 4 corners | schematic |
+| sign_change_margin | select gate closed before its phase edge | at least 50 ps | 77 ps | 430 ps | 4 corners | schematic |
+| reset_silence | output from the ramp to the first load | at most 8 mV | 1.4 mV | 4.6 mV | 4 corners | extracted |
+| reset_enables | gated enables high before the first load | 0 | 0 | 0 | 4 corners | extracted |
+| reset_gate_overlap | time with both select gates open | 0 ps | 0 ps | 0 ps | 4 corners | extracted |
+| reset_release | output after the first load | at least 200 mV | 444 mV | 597 mV | tt, ff_cold | extracted |
+| array_pout_peak | drawn array alone at (63,0) | at least 5 dBm | 8.68 dBm | 10.28 dBm | tt, ss_hot, ff_cold | extracted |
 
-The same run also takes every bench at ss_hot, ss_cold and ff_cold and eight mismatch samples
-of fullscale. The vector error there reaches 6.6 % at ss_hot and 6.9 % at ss_cold against 6 %,
-which is open; every other row that has a bench is met at every corner. The model, the
-allocator's own bench and flow, and the drawn array are not built yet. `signoff/pending` lists
-every row and part that is open, and CI prints it.
+In that run the reset bench ended too soon after the first load at ss_hot and ss_cold, so
+reset_release had no value there; the bench now runs 1.4 ns longer and gave 512 mV at ss_hot
+in a block run of commit 290d8bd. The margins to the efficiency limits are 1.38 % at (32,0)
+and 6.91 % at (63,0), both at ff_cold. The model rows (inl, model_agreement, evm) and the
+allocator's bench and flow rows are not built yet; `signoff/pending` lists every open row and
+part, and CI prints it. The design notes (doc/design.rst) give each figure per corner, the
+block figures, the budgets and the CPU time of each bench.
 
 ## 3. Use
 
@@ -59,9 +81,13 @@ make typ     # netlists the schematics, runs the codes testbench at tt, prints p
 make test    # builds everything, runs the unit tests and signoff on each configuration
 ```
 
-`make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17), and
-takes 23 minutes of one core. `make test` is what `.ci/run` calls; it took 37 minutes on
-8 cores. `make help` lists the other targets. A missing or wrong
+`make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17) from its
+own 46 ns run at tt, about 10 minutes of one core. `make test` is what `.ci/run` calls; on
+commit c2bdfd0 it took 29 minutes on 8 cores and 201 CPU-minutes. `make corners` runs codes
+at every corner and fullscale with its mismatch samples and prints both tables, `make pex`
+prints codes at tt on the schematic and the extracted array side by side, `make layout`
+draws and extracts cellarray, and `make crossed` runs the block benches at the crossed
+corners of `tb/crossed` outside CI. `make help` lists the other targets. A missing or wrong
 `PDK_ROOT`, a missing tool or a failed simulation stops either command with an error that
 names it.
 
@@ -77,9 +103,10 @@ The sources are kept in the folders below.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: quaddiv, symgen, signsel, spine, celllatch, pacell |
-| `spice/` | levels above the leaves: dacarray, oveiq_core, tmatch |
+| `spice/` | levels above the leaves: cellarray (schematic of the drawn array), dacarray, oveiq_core, decap, tmatch |
+| `layout/` | Magic Tcl of cellarray, its extraction for simulation, and the layout plot script |
 | `rtl/` | the allocator |
-| `tb/` | testbenches (ngspice decks) and the d_cosim wrapper of the allocator |
+| `tb/` | testbenches (ngspice decks), the d_cosim wrapper of the allocator, and the crossed corners (`tb/crossed`) |
 | `scripts/` | measurements of the whole-circuit testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, code sequences (`tests/cases`) and planted faults (`tests/faults`) |
@@ -87,8 +114,16 @@ The sources are kept in the folders below.
 
 Netlists, simulation output and reports go to `build/`, which is never committed.
 
-## 5. Naming
+## 5. Supplies and pins
 
-Supplies are VDDPA (final driver stage), VDDD (AO22 and pre-driver) and VDDCK (clock path).
+The benches feed each supply through bond wires of 1 nH and 0.2 ohm a pin: VDDPA (final driver
+stage) on 2 pins, VDDD (AO22 and pre-driver) on 2 pins, VDDCK (clock path) on 1 pin. VSS is
+down-bonded to the exposed pad, which also returns the 50 ohm load. The core carries 2.84 nF
+of on-chip MOS decoupling (0.23 mm2 of gate). RST_N, shared with the allocator, is low at
+power-up and until the supplies and the 1.8 GHz clock have settled.
+
+## 6. Naming
+
+Supplies are VDDPA, VDDD and VDDCK as above.
 Axis clocks leave the sign selectors as CKXI and CKXQ and reach the cells as CKI and CKQ after
 their spines. Row nodes of the array carry the suffix `_r0` to `_r6`, row 3 being the centre.

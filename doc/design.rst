@@ -202,7 +202,7 @@ the far row, for each of the four sign combinations. The table gives the sigma o
 
    * - Stage
      - Before (clockpath bench, 32 samples, commit 6fead6c)
-     - After, first cell (32 samples, commit 098db21)
+     - After, with the first cut's cell (32 samples, commit 098db21)
      - Now (test run of c2bdfd0)
    * - quaddiv outputs
      - 0.96 to 1.29 deg
@@ -491,10 +491,17 @@ the sum over all its corners and samples.
      - 0.3 min
 
 The whole ``make test`` of that commit took 1,734 s (28.9 min) of wall time on 8 cores and
-201 CPU-minutes (user time), one over the 200 aimed at. Since then the clock-path bench takes
-20 ps steps (29 s a run at tt in a block run of commit 290d8bd, 43 s before) and the reset
-bench 20 ps steps over 15.2 ns (153 s a run), which takes about 11 CPU-minutes off. .ci/run
-prints its own wall and CPU time at the end of each run.
+201 CPU-minutes (user time, from /usr/bin/time), one over the 200 aimed at. Since then the
+clock-path bench takes 20 ps steps (29 s a run at tt in a block run of commit 290d8bd, 43 s
+before) and the reset bench 20 ps steps over 15.2 ns (153 s a run), which takes about
+11 CPU-minutes off.
+
+The .ci/run of commit 6aba343 on a clean clone passed in 2,015 s (33.6 min) on 8 cores; two
+array runs of the crossed corners shared the machine with it for its first 13 minutes, so that
+figure is high by an amount not measured. Its CPU time printed as 0.0 minutes, because bash's
+times ran in a pipeline's subshell (design failure 37); .ci/run now prints both figures at the
+end of each run, and the closing run's figures are in the project's CI log, not here. On a
+machine with 2 cores the same work, about 190 CPU-minutes, takes about 95 minutes.
 
 11. Open points
 ===============
@@ -598,8 +605,18 @@ locked corners stay as they are. The figures below are from that run on commit c
      - 805
      - 511
      - 814
+   * - array_pout_peak, dBm (array, extracted)
+     - 8.33
+     - 10.87
+     - 8.07
+     - 11.00
+     - 8.76
+     - 10.81
 
-latch_failures, reset_enables and reset_gate_overlap are 0 at every crossed corner.
+latch_failures, reset_enables and reset_gate_overlap are 0 at every crossed corner. The array
+bench gave 8.78 dBm at ss_cold. At -40 C the array bench takes 17 to 19 CPU-minutes against
+under 2 at tt; the ss_cold_high case was run alone, again, on commit 6aba343 (the same
+circuit), after a first run was stopped to keep a CI run's timing clean.
 
 One row misses: ampm_spread at ss_hot_bcs, 4.74 % against the project's 4.5 %, worst at
 (31,31), which leads (63,0) by 2.7 deg. The switched clock load slows the clock by an amount

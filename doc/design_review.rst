@@ -123,10 +123,10 @@ testbench or run that covers it. A cover marked *built* runs in CI today. A cove
 2. Review of the first cut
 ==========================
 
-The first cut (schematic with estimated wire loads, four corners) was reviewed as a whole
-circuit: leaf netlists, SPICE levels, benches, the measurement script and the sign-off files,
-with short clock-path runs under the kit's mismatch. Each finding is listed below with the test
-or run that now covers it. *Built* means that the test runs in CI today; *pending* means that it
+The findings below are those of the section "Review of the first cut" of the oveiq design
+review of the plan, which read the first cut (schematic with estimated wire loads, four
+corners) with short clock-path runs under the kit's mismatch. Each is listed with the test or
+run that now covers it. *Built* means that the test runs in CI today; *pending* means that it
 is listed in ``signoff/pending``.
 
 .. list-table::

@@ -251,3 +251,8 @@ the failures were met, with the cause and the fix that now stands.
        bench strobed at 150 ps and did not show it.
      - M17 is twice M5 (1.6 um). The celllatch bench strobes 210 ps into the quarter; at
        ss_cold its settling margin went from 101.6 to 132 ps.
+   * - 37
+     - .ci/run printed 0.0 CPU-minutes.
+     - bash's times ran as the first command of a pipeline, in a subshell whose children were
+       none of make's.
+     - times writes to a file from the main shell, and the file is read after.

@@ -82,7 +82,8 @@ make test    # builds everything, runs the unit tests and signoff on each config
 ```
 
 `make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17) from its
-own 46 ns run at tt, about 10 minutes of one core. `make test` is what `.ci/run` calls; on
+own 46 ns run at tt; on commit 6aba343 it took 9.9 minutes of one core and printed a worst
+vector error of 1.46 % at (31,31). `make test` is what `.ci/run` calls; on
 commit c2bdfd0 it took 29 minutes on 8 cores and 201 CPU-minutes. `make corners` runs codes
 at every corner and fullscale with its mismatch samples and prints both tables, `make pex`
 prints codes at tt on the schematic and the extracted array side by side, `make layout`

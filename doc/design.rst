@@ -225,9 +225,10 @@ The divider now retimes its four outputs in latches clocked by CKP and CKN, so e
 edge is timed by the 1.8 GHz clock rather than by the ring's small latches. The selectors
 became NAND-NAND gates and each spine two stages of separate devices, both with more device
 area where the edges are made (every channel stays at 0.13 um). The
-spine's share grew from the second column to the third when the cell gained its switched clock
-load: the spine now drives more charge, and its last stage is what sets the edge. The eight
-fullscale samples of the same run give I over Q from 88.19 to 91.27 deg (row
+spine's share grew from the second column to the third, between which the cell gained its
+switched clock load; the cause has not been traced. With the bench in 20 ps
+steps, the .ci/run of commit 47b6de4 gave -2.76 to 2.82 deg for the last line. The eight
+fullscale samples of the same runs give I over Q from 88.19 to 91.27 deg (row
 iq_phase_mismatch, 87 to 93) and amplitudes within 0.018 dB.
 
 4. Unit cell and AM-PM
@@ -252,8 +253,10 @@ for the back-off efficiency at ff_cold, which the halved clock load pays back in
 5. Supplies and decoupling
 ==========================
 
-Every whole-circuit bench and the array bench feed the three supplies through bond wires of
-1 nH and 0.2 ohm a pin from ideal board sources: VDDPA on 2 pins, VDDD on 2, VDDCK on 1. VSS is
+The codes, fullscale and typ benches (tb/oveiq_bench.sp) and the ampm bench feed the supplies
+through bond wires of 1 nH and 0.2 ohm a pin from ideal board sources: VDDPA on 2 pins, VDDD
+on 2, VDDCK on 1. The reset bench ramps ideal sources straight onto the core's rails, and the
+array bench feeds the array alone from ideal sources. VSS is
 down-bonded to the exposed pad, which also returns the 50 ohm load, so its inductance is left
 out. oveiq_core carries PMOS decoupling (spice/decap.sp, 12.3 fF/um2 at 1.2 V): VDDPA 100 pF
 direct and 700 pF behind 0.8 ohm, VDDD 400 pF and 1.2 nF behind 0.55 ohm, VDDCK 40 pF and
@@ -274,8 +277,9 @@ at any time after the supply passed 0.3 V, no gated enable rose before the first
 output stayed within 1.4 to 4.6 mV after the ramp's own ringing had settled (limit 8 mV, half
 an LSB); the first load came 8.2 to 8.6 ns after release. The row that shows the cells start
 after that load (reset_release) had no value at ss_hot and ss_cold in that run, whose end came
-too soon after the load; the bench now runs to 15.2 ns, and gave 512 mV at ss_hot and 725 mV
-at tt in block runs of commit 290d8bd.
+too soon after the load; the bench now runs to 15.2 ns in 20 ps steps, and in the .ci/run of
+commit 47b6de4 gave 512 to 748 mV over the four corners, with 1.4 to 4.5 mV of silence before
+the load.
 
 7. The drawn array
 ==================
@@ -290,9 +294,9 @@ branches from the array centre, a grounded Metal3 shield between the two. The ar
 for simulation is the project's own (layout/cellarray_extract.tcl): capacitance only, a
 0.01 fF threshold, the array flattened and each device's fingers merged into one device with
 m, which gives the array bench the same output within 0.003 dB as the per-finger extraction in
-a quarter of the time. Each bottom plate carries 8.3 fF of wiring and each clock tree 216 fF.
-The celllatch pairs and the spines stay in SPICE in dacarray with the LD branch and latch-tap
-loads estimated from the drawn branches (17.9 fF and 3.9 ohm a row).
+under a third of the time. Each bottom plate carries 8.3 fF of wiring and each clock tree
+213 fF. The celllatch pairs and the spines stay in SPICE in dacarray with the LD branch and
+latch-tap loads copied from the drawn CKI row branch (15.1 fF a row, 5.9 ohm a tap).
 
 8. Whole circuit over the corners
 =================================
@@ -499,9 +503,10 @@ before) and the reset bench 20 ps steps over 15.2 ns (153 s a run), which takes 
 The .ci/run of commit 6aba343 on a clean clone passed in 2,015 s (33.6 min) on 8 cores; two
 array runs of the crossed corners shared the machine with it for its first 13 minutes, so that
 figure is high by an amount not measured. Its CPU time printed as 0.0 minutes, because bash's
-times ran in a pipeline's subshell (design failure 37); .ci/run now prints both figures at the
-end of each run, and the closing run's figures are in the project's CI log, not here. On a
-machine with 2 cores the same work, about 190 CPU-minutes, takes about 95 minutes.
+times ran in a pipeline's subshell (design failure 37). The .ci/run of commit 47b6de4 on a
+clean clone, alone on the machine, passed in 1,725 s (28.8 min) on 8 cores and 199.3
+CPU-minutes: within both bounds, with 0.7 CPU-minutes to spare. On a machine with 2 cores the
+same work takes about 100 minutes.
 
 11. Open points
 ===============

@@ -182,8 +182,8 @@ is listed in ``signoff/pending``.
      - serious
      - Each supply is fed through 1 nH and 0.2 ohm a pin (VDDPA 2 pins, VDDD 2, VDDCK 1, VSS
        down-bonded); oveiq_core carries its own MOS decoupling, sized from the supply bench.
-     - codes, fullscale, reset and array run with the package model; the supply bench is kept
-       (*built*).
+     - codes, fullscale and ampm at every corner run with the package model; the supply bench
+       is kept; the reset and array benches use ideal sources (*built*).
    * - R6
      - The quaddiv latch delay, the block powers, the signsel delay and the LD width came from
        decks that were not kept; celllatch printed its failures as text.

@@ -26,8 +26,9 @@ two signs, clocked at 112.5 MS/s by the divider's own symbol clock.
 
 The table gives every row of the specification and of the project, as the minimum and maximum
 over the corners of the lock (tt 1.2 V 27 C, ss_hot 1.08 V 105 C, ss_cold 1.08 V -40 C,
-ff_cold 1.32 V -40 C) or over the mismatch samples at tt. The figures are from the run of
-`make test` on commit c2bdfd0; CI runs the same benches on every commit. *Extracted* means
+ff_cold 1.32 V -40 C) or over the mismatch samples at tt. The figures are from the .ci/run of
+commit 47b6de4 on a clean clone (28.8 minutes on 8 cores, 199.3 CPU-minutes); CI runs the
+same benches on every commit. *Extracted* means
 that the bench simulates the drawn array (cellarray) from its extraction, capacitance only,
 with the rest of the core from its schematics; *schematic* means that the bench has no drawn
 part.
@@ -55,18 +56,16 @@ part.
 | driver_resistance | Rs of 63 drivers | at most 5 ohm | 1.01 ohm | 2.11 ohm | 4 corners | schematic |
 | gating_settle | celllatch enable settled before CK | at least 60 ps | 132 ps | 414 ps | 4 corners | schematic |
 | latch_failures | celllatch failures | 0 | 0 | 0 | 4 corners | schematic |
-| clock_phase_mismatch | I-to-Q phase error at the rows, 3 sigma | within 3 deg | -2.64 deg | 2.84 deg | 32 samples | schematic |
-| divider_latch_delay | quaddiv latch clock to output | at most 111 ps | 43.9 ps | 99.8 ps | 4 corners | schematic |
-| sign_change_margin | select gate closed before its phase edge | at least 50 ps | 77 ps | 430 ps | 4 corners | schematic |
-| reset_silence | output from the ramp to the first load | at most 8 mV | 1.4 mV | 4.6 mV | 4 corners | extracted |
+| clock_phase_mismatch | I-to-Q phase error at the rows, 3 sigma | within 3 deg | -2.76 deg | 2.82 deg | 32 samples | schematic |
+| divider_latch_delay | quaddiv latch clock to output | at most 111 ps | 44.1 ps | 100.0 ps | 4 corners | schematic |
+| sign_change_margin | select gate closed before its phase edge | at least 50 ps | 73 ps | 428 ps | 4 corners | schematic |
+| reset_silence | output from the ramp to the first load | at most 8 mV | 1.4 mV | 4.5 mV | 4 corners | extracted |
 | reset_enables | gated enables high before the first load | 0 | 0 | 0 | 4 corners | extracted |
 | reset_gate_overlap | time with both select gates open | 0 ps | 0 ps | 0 ps | 4 corners | extracted |
-| reset_release | output after the first load | at least 200 mV | 444 mV | 597 mV | tt, ff_cold | extracted |
+| reset_release | output after the first load | at least 200 mV | 512 mV | 748 mV | 4 corners | extracted |
 | array_pout_peak | drawn array alone at (63,0) | at least 5 dBm | 8.68 dBm | 10.28 dBm | tt, ss_hot, ff_cold | extracted |
 
-In that run the reset bench ended too soon after the first load at ss_hot and ss_cold, so
-reset_release had no value there; the bench now runs 1.4 ns longer and gave 512 mV at ss_hot
-in a block run of commit 290d8bd. The margins to the efficiency limits are 1.38 % at (32,0)
+The margins to the efficiency limits are 1.38 % at (32,0)
 and 6.91 % at (63,0), both at ff_cold. The model rows (inl, model_agreement, evm) and the
 allocator's bench and flow rows are not built yet; `signoff/pending` lists every open row and
 part, and CI prints it. The design notes (doc/design.rst) give each figure per corner, the
@@ -84,7 +83,7 @@ make test    # builds everything, runs the unit tests and signoff on each config
 `make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17) from its
 own 46 ns run at tt; on commit 6aba343 it took 9.9 minutes of one core and printed a worst
 vector error of 1.46 % at (31,31). `make test` is what `.ci/run` calls; on
-commit c2bdfd0 it took 29 minutes on 8 cores and 201 CPU-minutes. `make corners` runs codes
+commit 47b6de4 .ci/run took 28.8 minutes on 8 cores and 199.3 CPU-minutes. `make corners` runs codes
 at every corner and fullscale with its mismatch samples and prints both tables, `make pex`
 prints codes at tt on the schematic and the extracted array side by side, `make layout`
 draws and extracts cellarray, and `make crossed` runs the block benches at the crossed
@@ -117,7 +116,7 @@ Netlists, simulation output and reports go to `build/`, which is never committed
 
 ## 5. Supplies and pins
 
-The benches feed each supply through bond wires of 1 nH and 0.2 ohm a pin: VDDPA (final driver
+The whole-circuit benches feed each supply through bond wires of 1 nH and 0.2 ohm a pin: VDDPA (final driver
 stage) on 2 pins, VDDD (AO22 and pre-driver) on 2 pins, VDDCK (clock path) on 1 pin. VSS is
 down-bonded to the exposed pad, which also returns the 50 ohm load. The core carries 2.84 nF
 of on-chip MOS decoupling (0.23 mm2 of gate). RST_N, shared with the allocator, is low at

@@ -25,7 +25,8 @@ VDD    vdd  0  {vdd}
 * CKI is high in the first half of each period and CKQ a quarter period later.
 * LD is strobed every fourth period, 210 ps into the quarter in which both are
 * high, and is 300 ps wide, so it outlasts CKI high by 232 ps: the codes bench
-* saw LD reach the far rows 208 ps into that quarter at ss_cold. The first strobe loads the reset state.
+* saw LD reach the far rows 208 ps into that quarter at ss_cold. The first
+* strobe loads the reset state.
 VCKI   cki_src 0 PULSE(0 {vdd} {tfirst} {tedge} {tedge} {per/2-tedge} {per})
 RCKI   cki_src cki {rclk}
 VCKQ   ckq_src 0 PULSE(0 {vdd} {tfirst+per/4} {tedge} {tedge} {per/2-tedge} {per})
@@ -33,8 +34,8 @@ RCKQ   ckq_src ckq {rclk}
 VLD    ld_src  0 PULSE(0 {vdd} {tfirst+per/4+ldlate} {tedge} {tedge} {ldwidth-tedge} {4*per})
 RLD    ld_src  ld {rclk}
 
-* D rises before the second strobe and falls before the third, each in a low
-* quarter of both clocks, so any leak through the retiming latch reaches EN at once.
+* D rises before the second strobe and falls before the third, each with LD low
+* and CKI low, so any leak through the I retiming latch would reach ENI at once.
 * D rises again before the fourth strobe, and reset then clears both enables.
 VD     d_src  0  PWL(0 0 {tfirst+2.6*per} 0 {tfirst+2.6*per+tedge} {vdd} {tfirst+6.6*per} {vdd}
 + {tfirst+6.6*per+tedge} 0 {tfirst+10.1*per} 0 {tfirst+10.1*per+tedge} {vdd})

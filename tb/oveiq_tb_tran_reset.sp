@@ -284,7 +284,6 @@ end
 * is about 1 V peak at the load, so half an LSB is 8 mV
 let tquiet = ramp + 3.5n
 let tafter = tload + 2*period
-let peakramp = 0
 let highramp = 0
 let lowramp = 0
 let highest = 0

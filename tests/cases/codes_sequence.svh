@@ -2,9 +2,9 @@
 // codes_sequence.svh : code pairs of the codes testbench
 // ------------------------------------------------------------------------------
 
-// The first load after reset takes the allocator's reset values, so step 0 is the first
-// code that the cells take. (63,0) is the phase reference; (32,0) is held two symbols for
-// its efficiency window, whose eight periods hold the load between the two.
+// The first load after reset takes the allocator's first code, so step 0 is the first code
+// that the cells take. (63,0) is the phase reference; (32,0) is held two symbols for its
+// efficiency window, whose eight periods hold the load between the two.
 localparam int SEQUENCE_LENGTH = 8;
 
 function automatic logic [13:0] sequence_code(input int step);

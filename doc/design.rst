@@ -72,7 +72,8 @@ bench at the corners named, on the commit named.
 Each block figure below comes from a bench that CI runs at every corner of the lock (tt
 1.2 V 27 C; ss_hot 1.08 V 105 C; ss_cold 1.08 V -40 C; ff_cold 1.32 V -40 C). The figures are
 those of the run of ``make test`` on commit c2bdfd0 (section 10), in which the clock-path and
-reset benches still ran in 10 ps steps.
+reset benches still ran in 10 ps steps. Every block bench simulates schematics only, except the
+array bench, which simulates the extracted array.
 
 .. list-table::
    :header-rows: 1

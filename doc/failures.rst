@@ -198,10 +198,11 @@ the failures were met, with the cause and the fix that now stands.
        1.3 deg) each added about the same: small devices where the edges are made.
      - quaddiv retimes its four outputs in latches clocked by the 1.8 GHz clock, the selectors
        are NAND-NAND gates, and each spine is two stages of separate devices. 32 samples give
-       a sigma of 0.77 deg (3 sigma 2.77 deg).
+       a sigma of 0.77 deg (3 sigma 2.77 deg). Both figures: clockpath block runs at tt on
+       commits 6fead6c and 098db21, schematic.
    * - 30
      - One of eight fullscale mismatch samples at tt printed two load strobes in its first
-       symbol, so iq_amplitude had no value.
+       symbol, so iq_amplitude had no value (CI run of commit 308d4e6).
      - Nothing set the symbol count at power-up; the strobe generator started from whatever
        state the mismatch gave it.
      - RST_N sets the count and clears the strobe flops; the first load after release is the
@@ -216,7 +217,7 @@ the failures were met, with the cause and the fix that now stands.
        PH0 falls after release and the first load takes the first code, 9.1 ns into the run.
    * - 32
      - Measured over the last three periods of its first symbol, (0,63) read 0.05 dB lower than
-       one period earlier.
+       one period earlier (fullscale block run at tt on commit f2e50f7, extracted array).
      - After the 90 deg step from (63,0) the loaded T-match had not settled within one symbol.
      - fullscale holds each code two symbols and measures it one period after the second load.
    * - 33
@@ -227,30 +228,35 @@ the failures were met, with the cause and the fix that now stands.
        a net that both forms of the array share, and keeps the peak at the load.
    * - 34
      - After the merge of the new clock path, (31,31) showed 4.7 % vector error at tt and
-       (32,0) led (63,0) by 3.4 deg.
+       (32,0) led (63,0) by 3.4 deg (codes block run at tt on commit 1901961, extracted array).
      - The enable-switched clock load of each cell was sized against the earlier spine; the
        two-stage spine and the minimum-width row branches have about twice its source
        resistance, so each enabled load delays the clock twice as much and over-compensates
        the driver's AM-PM.
      - The clock load is halved to 0.5/0.5 um. With the final inverter at nine tenths (next
-       entry), codes gives 1.46 % at tt, 3.41 % at ss_cold and 1.64 % at ff_cold.
+       entry), codes gives 1.46 % at tt, 3.41 % at ss_cold and 1.64 % at ff_cold (codes block
+       runs of commit 1901961 with both changes applied, extracted array).
    * - 35
-     - (32,0) efficiency was 17.60 % at ff_cold in CI, under the 18 % limit.
+     - (32,0) efficiency was 17.60 % at ff_cold in the CI run of commit 308d4e6 (extracted
+       array), under the 18 % limit.
      - Wiring on each bottom plate (12.9 fF, most of it facing supply straps and the final
        stage's Metal1), 226 fF of extracted wire on each clock tree, and drivers sized before
        the clock load tracked the AM-PM.
      - Supply straps and buses kept clear of the plates and the final stage contacted over the
        middle half of its fingers (8.3 fF a plate), clock row branches at minimum width
        (216 fF a tree), final inverter at nine tenths (12 to 10.8 um and 19.5 to 17.55 um)
-       and the clock load halved: 19.38 % at ff_cold.
+       and the clock load halved: 19.38 % at ff_cold (test run of commit c2bdfd0, extracted
+       array).
    * - 36
-     - setup_margin was 52.6 ps at ss_cold, under its 60 ps.
+     - setup_margin was 52.6 ps at ss_cold, under its 60 ps (codes block run on commit 1901961
+       with the halved clock load, extracted array).
      - With the two-stage spines LD reached the far rows 208 ps into the quarter in which both
        clocks are high, 70 ps before CKI fell (115 ps before), and the reset device in series
        with M5 slowed QB1's fall, so the I enables passed 390 ps after CKI fell. The celllatch
        bench strobed at 150 ps and did not show it.
      - M17 is twice M5 (1.6 um). The celllatch bench strobes 210 ps into the quarter; at
-       ss_cold its settling margin went from 101.6 to 132 ps.
+       ss_cold its settling margin went from 101.6 to 132 ps (celllatch block runs on commit
+       1901961, schematic), and codes gives 73 ps (test run of commit c2bdfd0).
    * - 37
      - .ci/run printed 0.0 CPU-minutes.
      - bash's times ran as the first command of a pipeline, in a subshell whose children were

@@ -506,8 +506,15 @@ array runs of the crossed corners shared the machine with it for its first 13 mi
 figure is high by an amount not measured. Its CPU time printed as 0.0 minutes, because bash's
 times ran in a pipeline's subshell (design failure 37). The .ci/run of commit 47b6de4 on a
 clean clone, alone on the machine, passed in 1,725 s (28.8 min) on 8 cores and 199.3
-CPU-minutes: within both bounds, with 0.7 CPU-minutes to spare. On a machine with 2 cores the
-same work takes about 100 minutes.
+CPU-minutes. The .ci/run of commit d5630cc, with the same circuit and benches (its changes
+since are comments, notes and one unused vector), passed in 1,923 s (32.1 min) and 224.8
+CPU-minutes. The bounds of 30 minutes and 200 CPU-minutes are therefore not held reliably:
+the two runs differ by 11 % in wall time and 13 % in CPU time from run to run on this machine,
+a spread not measured further, and the worse run is over by 2.1 minutes and 24.8 CPU-minutes.
+The cause is the whole-circuit transient: about 3,700 PSP devices evaluated at every Newton
+iteration, in 12 fullscale runs (four corners and the eight locked mismatch samples) and four
+codes runs, about 145 of the CPU-minutes. On a machine with 2 cores the worse run would take
+about 112 minutes, under the 120-minute cut-off by a small margin.
 
 11. Open points
 ===============

@@ -83,7 +83,9 @@ make test    # builds everything, runs the unit tests and signoff on each config
 `make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17) from its
 own 46 ns run at tt; on commit 6aba343 it took 9.9 minutes of one core and printed a worst
 vector error of 1.46 % at (31,31). `make test` is what `.ci/run` calls; on
-commit 47b6de4 .ci/run took 28.8 minutes on 8 cores and 199.3 CPU-minutes. `make corners` runs codes
+commits 47b6de4 and d5630cc (the same circuit) .ci/run took 28.8 and 32.1 minutes on 8 cores
+and 199.3 and 224.8 CPU-minutes, so the aims of 30 minutes and 200 CPU-minutes are not held
+reliably (doc/design.rst, section 10). `make corners` runs codes
 at every corner and fullscale with its mismatch samples and prints both tables, `make pex`
 prints codes at tt on the schematic and the extracted array side by side, `make layout`
 draws and extracts cellarray, and `make crossed` runs the block benches at the crossed

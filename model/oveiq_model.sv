@@ -65,9 +65,17 @@ endpackage
 // of Technology, 2016, section 3.3. Supply power adds the charge-sharing loss of
 // each axis's edges, the drivers, the idle cells and the clock path.
 //
-// Left out: AM-PM from the finite edge rate, settling after a code change, supply
-// bounce, harmonics beyond the charge-sharing loss, and the switch resistance's
-// change with current.
+// Two terms bend amplitude and phase with code. A claimed driver swings its
+// capacitor in series with the rest of the array and the top plate, so its edge
+// slows as fewer cells share the swing; the edge is taken as a ramp, which keeps
+// sin(x)/x of the fundamental and delays it by half the ramp. And an idle cell
+// holds its bottom plate through its NMOS alone, while a claimed cell spends half
+// of each period on its PMOS and part of it on a switch whose gate is still
+// settling, so the array's loss grows with the number of claimed cells.
+//
+// Left out: settling after a code change, supply bounce, the clock path's delay
+// against code, harmonics beyond the charge-sharing loss, and the switch
+// resistance's change with current.
 
 module oveiq_model;
 
@@ -76,8 +84,9 @@ module oveiq_model;
     localparam real PI     = 3.14159265358979;
     localparam real R_LOAD = 50.0;
 
-    // Cells
-    real ron    [CELLS];
+    // Cells: switch to ground, switch to the supply, unit capacitor, driver energy
+    real r_down [CELLS];
+    real r_up   [CELLS];
     real cu     [CELLS];
     real energy [CELLS];
 
@@ -85,72 +94,113 @@ module oveiq_model;
     real vdd, frequency, p_clock, p_idle, c_top;
     real skew_pos_pos, skew_neg_neg, skew_pos_neg, skew_neg_pos;
 
+    // Claimed cell: ramp of a driver with no load, the resistance through which
+    // it slews its load, and its switch resistance over the static mean of both
+    real edge_time, slew_resistance, switching_ratio;
+
     // T-match: series L and its loss, shunt C, series L to the load and its loss
     real l_series, r_series, c_shunt, l_load, r_load;
 
-    // Scalars as "name value", cells as "cell k ron cu energy"
+    // Scalars as "name value", cells as "cell k r_down r_up cu energy"
     task automatic load_parameters(input string path);
-        int file, k, count, cells_read;
+        int file, k, count;
         logic [8*24-1:0] name;
-        real value, r, c, e;
+        real value, down, up, c, e, unset;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "model: cannot open %s", path);
-        cells_read = 0;
+
+        // Every value must be given, so each starts as NaN and is checked after reading
+        unset = $bitstoreal(64'h7ff8000000000000);
+        vdd = unset; frequency = unset; p_clock = unset; p_idle = unset;
+        c_top = unset; c_shunt = unset; l_series = unset; r_series = unset;
+        l_load = unset; r_load = unset; edge_time = unset; slew_resistance = unset; switching_ratio = unset;
+        skew_pos_pos = unset; skew_neg_neg = unset; skew_pos_neg = unset; skew_neg_pos = unset;
+        for (k = 0; k < CELLS; k++) cu[k] = unset;
+
         while (!$feof(file)) begin
             count = $fscanf(file, "%s", name);
             if (count != 1) break;
             if (name == "cell") begin
-                count = $fscanf(file, "%d %f %f %f", k, r, c, e);
-                if (count != 4 || k < 0 || k >= CELLS) $fatal(1, "model: bad cell line in %s", path);
-                ron[k] = r; cu[k] = c; energy[k] = e;
-                cells_read++;
+                count = $fscanf(file, "%d %f %f %f %f", k, down, up, c, e);
+                if (count != 5 || k < 0 || k >= CELLS) $fatal(1, "model: bad cell line in %s", path);
+                if (cu[k] == cu[k]) $fatal(1, "model: cell %0d twice in %s", k, path);
+                r_down[k] = down; r_up[k] = up; cu[k] = c; energy[k] = e;
             end else begin
                 count = $fscanf(file, "%f", value);
                 if (count != 1) $fatal(1, "model: no value for %s in %s", name, path);
                 case (name)
-                    "vdd":          vdd = value;
-                    "frequency":    frequency = value;
-                    "p_clock":      p_clock = value;
-                    "p_idle":       p_idle = value;
-                    "c_top":        c_top = value;
-                    "c_shunt":      c_shunt = value;
-                    "l_series":     l_series = value;
-                    "r_series":     r_series = value;
-                    "l_load":       l_load = value;
-                    "r_load":       r_load = value;
-                    "skew_pos_pos": skew_pos_pos = value;
-                    "skew_neg_neg": skew_neg_neg = value;
-                    "skew_pos_neg": skew_pos_neg = value;
-                    "skew_neg_pos": skew_neg_pos = value;
-                    default:        $fatal(1, "model: unknown parameter %s", name);
+                    "vdd":             vdd = value;
+                    "frequency":       frequency = value;
+                    "p_clock":         p_clock = value;
+                    "p_idle":          p_idle = value;
+                    "c_top":           c_top = value;
+                    "c_shunt":         c_shunt = value;
+                    "l_series":        l_series = value;
+                    "r_series":        r_series = value;
+                    "l_load":          l_load = value;
+                    "r_load":          r_load = value;
+                    "edge_time":       edge_time = value;
+                    "slew_resistance": slew_resistance = value;
+                    "switching_ratio": switching_ratio = value;
+                    "skew_pos_pos":    skew_pos_pos = value;
+                    "skew_neg_neg":    skew_neg_neg = value;
+                    "skew_pos_neg":    skew_pos_neg = value;
+                    "skew_neg_pos":    skew_neg_pos = value;
+                    default:           $fatal(1, "model: unknown parameter %s", name);
                 endcase
             end
         end
         $fclose(file);
-        if (cells_read != CELLS) $fatal(1, "model: %0d cells in %s", cells_read, path);
+
+        require("vdd", vdd, path);
+        require("frequency", frequency, path);
+        require("p_clock", p_clock, path);
+        require("p_idle", p_idle, path);
+        require("c_top", c_top, path);
+        require("c_shunt", c_shunt, path);
+        require("l_series", l_series, path);
+        require("r_series", r_series, path);
+        require("l_load", l_load, path);
+        require("r_load", r_load, path);
+        require("edge_time", edge_time, path);
+        require("slew_resistance", slew_resistance, path);
+        require("switching_ratio", switching_ratio, path);
+        require("skew_pos_pos", skew_pos_pos, path);
+        require("skew_neg_neg", skew_neg_neg, path);
+        require("skew_pos_neg", skew_pos_neg, path);
+        require("skew_neg_pos", skew_neg_pos, path);
+        for (k = 0; k < CELLS; k++)
+            if (cu[k] != cu[k]) $fatal(1, "model: no cell %0d in %s", k, path);
+        if (edge_time < 0.0 || slew_resistance < 0.0 || switching_ratio <= 0.0)
+            $fatal(1, "model: edge_time, slew_resistance or switching_ratio out of range in %s", path);
         prepare();
     endtask
 
-    // Admittance of each cell and impedance of the T-match at the carrier
-    real y_cell_re [CELLS];
-    real y_cell_im [CELLS];
-    real y_array_re, y_array_im, c_array;
+    task automatic require(input string name, input real value, input string path);
+        if (value != value) $fatal(1, "model: no %s in %s", name, path);
+    endtask
+
+    // Admittance of each cell, claimed and idle, and impedance of the T-match at the carrier
+    real y_claimed_re [CELLS];
+    real y_claimed_im [CELLS];
+    real y_idle_re    [CELLS];
+    real y_idle_im    [CELLS];
+    real c_array;
     real z_line_re, z_line_im, z_shunt_re, z_shunt_im, z_branch_re, z_branch_im;
 
     task automatic prepare();
         real omega, d, y_re, y_im;
         omega = 2.0 * PI * frequency;
 
-        // y = 1 / (ron + 1 / (j w cu))
-        y_array_re = 0.0;
-        y_array_im = omega * c_top;
+        // y = 1 / (r + 1 / (j w cu)), r of a claimed cell from both switches
         c_array = c_top;
         for (int k = 0; k < CELLS; k++) begin
-            d = 1.0 + (omega * cu[k] * ron[k]) ** 2;
-            y_cell_re[k] = (omega * cu[k]) ** 2 * ron[k] / d;
-            y_cell_im[k] = omega * cu[k] / d;
-            y_array_re += y_cell_re[k];
-            y_array_im += y_cell_im[k];
+            cell_admittance(omega, cu[k], switching_ratio * 0.5 * (r_down[k] + r_up[k]), y_re, y_im);
+            y_claimed_re[k] = y_re;
+            y_claimed_im[k] = y_im;
+            cell_admittance(omega, cu[k], r_down[k], y_re, y_im);
+            y_idle_re[k] = y_re;
+            y_idle_im[k] = y_im;
             c_array += cu[k];
         end
 
@@ -167,10 +217,43 @@ module oveiq_model;
         z_line_im = omega * l_series + z_shunt_im;
     endtask
 
+    task automatic cell_admittance(input real omega, input real c, input real r,
+                                   output real y_re, output real y_im);
+        real d;
+        d = 1.0 + (omega * c * r) ** 2;
+        y_re = (omega * c) ** 2 * r / d;
+        y_im = omega * c / d;
+    endtask
+
     // Complex helpers on (re, im) pairs
     function automatic real magnitude2(input real re, input real im);
         return re * re + im * im;
     endfunction
+
+    // ==========================================================================
+    // Bottom-plate edge
+    // ==========================================================================
+
+    // Ramp time of a claimed cell's bottom plate: its capacitor in series with
+    // the rest of the array and the top plate, charged by the slewing driver
+    function automatic real edge_ramp(input real c_cell, input real c_axis);
+        real c_load;
+        c_load = c_cell * (c_array - c_axis) / c_array;
+        return edge_time + slew_resistance * c_load;
+    endfunction
+
+    // Fundamental of a ramp of t against the ideal square wave: sin(x)/x, delayed by t/2
+    task automatic edge_factor(input real t, output real f_re, output real f_im);
+        real x, a;
+        x = PI * frequency * t;
+        a = (x > 0.0) ? $sin(x) / x : 1.0;
+        f_re = a * $cos(x);
+        f_im = -a * $sin(x);
+    endtask
+
+    // ==========================================================================
+    // Load and supply
+    // ==========================================================================
 
     // Load voltage phasor (V, peak), output and supply power (W)
     task automatic evaluate(input int code_i, input int code_q,
@@ -178,9 +261,12 @@ module oveiq_model;
                             output real p_out, output real p_supply);
         int cells_i, cells_q;
         bit negative_i, negative_q;
-        real source, angle_i, angle_q, skew, d;
+        real source, angle_i, angle_q, skew, d, omega, t, f_re, f_im, y_re, y_im;
         real drive_i_re, drive_i_im, drive_q_re, drive_q_im;
-        real yi_re, yi_im, yq_re, yq_im, c_i, c_q, p_drivers;
+        real c_i, c_q, p_drivers, array_re, array_im;
+        real gain_i_re, gain_i_im, gain_q_re, gain_q_im;
+        real conj_i_re, conj_i_im, conj_q_re, conj_q_im;
+        real power_i_re, power_q_re;
         real norton_re, norton_im, total_re, total_im;
         real top_re, top_im, line_re, line_im, mid_re, mid_im;
         real p_fundamental, p_sharing;
@@ -189,6 +275,7 @@ module oveiq_model;
         cells_q = kept_q(code_i, code_q);
         negative_i = code_i < 0;
         negative_q = code_q < 0;
+        omega = 2.0 * PI * frequency;
 
         // Axis phases: I at 0 deg, Q at -90 deg less the clock path's skew
         case ({negative_i, negative_q})
@@ -205,27 +292,51 @@ module oveiq_model;
         drive_q_re = source * $cos(angle_q);
         drive_q_im = source * $sin(angle_q);
 
-        // Admittance and capacitance of the cells of each axis
-        yi_re = 0.0; yi_im = 0.0; yq_re = 0.0; yq_im = 0.0;
-        c_i = 0.0; c_q = 0.0; p_drivers = 0.0;
+        // Capacitance switched by each axis
+        c_i = 0.0; c_q = 0.0;
         for (int k = 0; k < CELLS; k++) begin
-            if (enable_i(cells_i, k)) begin
-                yi_re += y_cell_re[k]; yi_im += y_cell_im[k];
-                c_i += cu[k];
+            if (enable_i(cells_i, k)) c_i += cu[k];
+            else if (enable_q(cells_q, k)) c_q += cu[k];
+        end
+
+        // Array admittance, and for each axis the sums of F y (source gain), conj(F) y
+        // and |F|^2 y (source power), F the edge factor of each claimed cell
+        array_re = 0.0; array_im = omega * c_top; p_drivers = 0.0;
+        gain_i_re = 0.0; gain_i_im = 0.0; gain_q_re = 0.0; gain_q_im = 0.0;
+        conj_i_re = 0.0; conj_i_im = 0.0; conj_q_re = 0.0; conj_q_im = 0.0;
+        power_i_re = 0.0; power_q_re = 0.0;
+        for (int k = 0; k < CELLS; k++) begin
+            if (enable_i(cells_i, k) || enable_q(cells_q, k)) begin
+                y_re = y_claimed_re[k]; y_im = y_claimed_im[k];
+                t = edge_ramp(cu[k], enable_i(cells_i, k) ? c_i : c_q);
+                edge_factor(t, f_re, f_im);
                 p_drivers += energy[k] * frequency;
-            end else if (enable_q(cells_q, k)) begin
-                yq_re += y_cell_re[k]; yq_im += y_cell_im[k];
-                c_q += cu[k];
-                p_drivers += energy[k] * frequency;
+                if (enable_i(cells_i, k)) begin
+                    gain_i_re += f_re * y_re - f_im * y_im;
+                    gain_i_im += f_re * y_im + f_im * y_re;
+                    conj_i_re += f_re * y_re + f_im * y_im;
+                    conj_i_im += f_re * y_im - f_im * y_re;
+                    power_i_re += magnitude2(f_re, f_im) * y_re;
+                end else begin
+                    gain_q_re += f_re * y_re - f_im * y_im;
+                    gain_q_im += f_re * y_im + f_im * y_re;
+                    conj_q_re += f_re * y_re + f_im * y_im;
+                    conj_q_im += f_re * y_im - f_im * y_re;
+                    power_q_re += magnitude2(f_re, f_im) * y_re;
+                end
+            end else begin
+                y_re = y_idle_re[k]; y_im = y_idle_im[k];
             end
+            array_re += y_re;
+            array_im += y_im;
         end
 
         // Norton source of the array, loaded by the T-match
-        norton_re = drive_i_re * yi_re - drive_i_im * yi_im + drive_q_re * yq_re - drive_q_im * yq_im;
-        norton_im = drive_i_re * yi_im + drive_i_im * yi_re + drive_q_re * yq_im + drive_q_im * yq_re;
+        norton_re = drive_i_re * gain_i_re - drive_i_im * gain_i_im + drive_q_re * gain_q_re - drive_q_im * gain_q_im;
+        norton_im = drive_i_re * gain_i_im + drive_i_im * gain_i_re + drive_q_re * gain_q_im + drive_q_im * gain_q_re;
         d = magnitude2(z_line_re, z_line_im);
-        total_re = y_array_re + z_line_re / d;
-        total_im = y_array_im - z_line_im / d;
+        total_re = array_re + z_line_re / d;
+        total_im = array_im - z_line_im / d;
 
         // Top plate, line current, shunt node and load
         d = magnitude2(total_re, total_im);
@@ -241,9 +352,9 @@ module oveiq_model;
         out_im = R_LOAD * (mid_im * z_branch_re - mid_re * z_branch_im) / d;
         p_out = magnitude2(out_re, out_im) / (2.0 * R_LOAD);
 
-        // Fundamental power of the sources: Re{source* (source - top) y} / 2 for each axis
-        p_fundamental = 0.5 * (fundamental(drive_i_re, drive_i_im, top_re, top_im, yi_re, yi_im)
-                               + fundamental(drive_q_re, drive_q_im, top_re, top_im, yq_re, yq_im));
+        // Fundamental power of the sources: Re{conj(v F) (v F - top) y} / 2 over the claimed cells
+        p_fundamental = 0.5 * (fundamental(drive_i_re, drive_i_im, top_re, top_im, power_i_re, conj_i_re, conj_i_im)
+                               + fundamental(drive_q_re, drive_q_im, top_re, top_im, power_q_re, conj_q_re, conj_q_im));
 
         // Charge sharing at each edge of each axis, the rest of the array in series
         p_sharing = frequency * vdd * vdd
@@ -252,13 +363,14 @@ module oveiq_model;
         p_supply = p_fundamental + p_sharing + p_drivers + p_idle + p_clock;
     endtask
 
+    // Re{|v|^2 sum |F|^2 y - conj(v) top sum conj(F) y}
     function automatic real fundamental(input real drive_re, input real drive_im,
                                         input real top_re, input real top_im,
-                                        input real y_re, input real y_im);
-        real cell_re, cell_im;
-        cell_re = (drive_re - top_re) * y_re - (drive_im - top_im) * y_im;
-        cell_im = (drive_re - top_re) * y_im + (drive_im - top_im) * y_re;
-        return drive_re * cell_re + drive_im * cell_im;
+                                        input real power_re, input real conj_re, input real conj_im);
+        real product_re, product_im;
+        product_re = drive_re * top_re + drive_im * top_im;
+        product_im = drive_re * top_im - drive_im * top_re;
+        return magnitude2(drive_re, drive_im) * power_re - (product_re * conj_re - product_im * conj_im);
     endfunction
 
 endmodule

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import cmath
 import math
 import os
 import pathlib
@@ -25,6 +26,12 @@ LOAD_OHMS = 50.0
 
 # Probe step of the switch resistance, near the current of one cell at full scale
 SENSE_VOLTS = 0.05
+
+# Edge runs: cell 31 sits at the centre of the array; the two codes leave 16, 32
+# and 48 to judge the model. The T-match settles within 0.2 % in six periods.
+EDGE_CELL = 31
+EDGE_CODES = (8, 56)
+EDGE_SETTLE = 6
 
 COMBINATIONS = ("pos_pos", "neg_neg", "pos_neg", "neg_pos")
 
@@ -68,6 +75,19 @@ def mismatch_header(env):
         raise BenchError("header has no MOS, resistor and capacitor sections to draw mismatch from")
     path = env["dir"] / "header_mismatch.spice"
     path.write_text(swapped)
+    return path
+
+
+def nominal_header(env):
+    """The corner's header without mismatch, for runs that set corner-wide values."""
+    if not env["seed"]:
+        return env["header"]
+    text = env["header"].read_text()
+    nominal, count = re.subn(r"^(\.lib\s+\S+\s+\S+)_mismatch$", r"\1", text, flags=re.MULTILINE)
+    if count == 0:
+        raise BenchError("a sample's header has no mismatch section to leave out")
+    path = env["dir"] / "header_nominal.spice"
+    path.write_text(nominal)
     return path
 
 
@@ -260,12 +280,11 @@ print @c.xmatch.xc2.c1[capacitance]
         pull_up, pull_down = clock_low[1], clock_high[0]
     if pull_up.min() <= 0 or pull_down.min() <= 0:
         raise BenchError("a cell drives no current into its probe")
-    resistance = 0.5 * (SENSE_VOLTS / pull_up + SENSE_VOLTS / pull_down)
 
     capacitance = numpy.array([printed(text, "@c.%s.c1[capacitance]" % units[k])
                                for k in range(CELLS)])
     shunt = printed(text, "@c.xmatch.xc2.c1[capacitance]")
-    return resistance, capacitance, shunt
+    return SENSE_VOLTS / pull_down, SENSE_VOLTS / pull_up, capacitance, shunt
 
 
 def driver_energy(env, header, devices, units, label):
@@ -327,6 +346,198 @@ echo "on_joule = $&on_joule"
     return idle / CELLS, (enabled - idle) / CELLS
 
 
+def driver_edges(env, header, devices, top_parasitic, label):
+    """Bottom- and top-plate phasors (V) of a claimed cell at each of EDGE_CODES."""
+    prefix = "xcell%d_" % EDGE_CELL
+    cell = []
+    for words in devices:
+        positions, _ = device_nodes(words)
+        nodes = [words[i] for i in positions]
+        if not any(node.startswith(prefix) for node in nodes):
+            continue
+        # The top plate's own parasitics are added whole, as c_top
+        if words[0][0] == "c" and "rfout" in nodes and prefix + "bottom" not in nodes:
+            continue
+        cell.append((words, positions))
+    if not any(words[0][0] == "x" and prefix + "bottom" in words for words, _ in cell):
+        raise BenchError("cell %d of the array has no bottom plate" % EDGE_CELL)
+
+    circuits = []
+    for code in EDGE_CODES:
+        lines = copies(cell, prefix, "c%d_on" % code, code, "c%d" % code, "vdd_on")
+        lines += copies(cell, prefix, "c%d_off" % code, CELLS - code, "c%d" % code, "0")
+        lines += ["rcki_c%d cki_source cki_c%d 30" % (code, code),
+                  "rckq_c%d ckq_source ckq_c%d 30" % (code, code),
+                  "ctop_c%d top_c%d 0 %g" % (code, code, top_parasitic),
+                  "xmatch_c%d top_c%d load_c%d 0 tmatch" % (code, code, code),
+                  "rload_c%d load_c%d 0 50" % (code, code)]
+        circuits.append("* (%d,0)\n%s" % (code, "\n".join(lines)))
+    start = 0.1e-9 + EDGE_SETTLE * PERIOD
+    stop = start + 2 * PERIOD
+    measures = []
+    for code in EDGE_CODES:
+        for plate, node in (("bottom", "c%d_on_bottom" % code), ("top", "top_c%d" % code)):
+            measures.append("""let fc = v(%(node)s)*cos(2*pi*time/per)
+let fs = v(%(node)s)*sin(2*pi*time/per)
+let c = 1e9
+let s = 1e9
+meas tran c integ fc from=%(start)g to=%(stop)g
+meas tran s integ fs from=%(start)g to=%(stop)g
+if c > 1e8 | s > 1e8
+  echo "error: %(plate)s plate of code %(code)d not measured"
+  quit 1
+end
+let re = 2*c/%(span)g
+let im = -2*s/%(span)g
+echo "edge_%(plate)s_%(code)d_re = $&re"
+echo "edge_%(plate)s_%(code)d_im = $&im"
+""" % {"node": node, "plate": plate, "code": code, "start": start, "stop": stop, "span": stop - start})
+    deck = env["dir"] / ("%s_edges.sp" % label)
+    deck.write_text("""* cellarray bottom-plate edges for the model
+.include %(header)s
+.include %(tmatch)s
+
+.param per = %(period)g
+.param tedge = 50p
+vvddpa vddpa 0 {vdd}
+vvddd  vddd  0 {vdd}
+von    vdd_on 0 {vdd}
+vcki cki_source 0 pulse(0 {vdd} 0.1n {tedge} {tedge} {per/2-tedge} {per})
+vckq ckq_source 0 pulse(0 {vdd} {0.1n+per/4} {tedge} {tedge} {per/2-tedge} {per})
+
+* Cell %(cell)d copied for the claimed and for the idle cells of each code, with
+* their multipliers written out: a subcircuit's m would replace the merged
+* fingers' own m, and would leave the unit capacitor, which has none, single.
+%(circuits)s
+
+.option method=gear klu
+.tran 10p %(end)g
+
+.control
+set num_threads=1
+run
+let per = %(period)g
+%(measures)s
+.endc
+.end
+""" % {"header": header, "tmatch": ROOT / "spice" / "tmatch.sp", "period": PERIOD, "cell": EDGE_CELL,
+       "circuits": "\n\n".join(circuits), "end": stop + 20e-12, "measures": "\n".join(measures)})
+    text = ngspice(deck, deck.with_suffix(".log"))
+    phasors = {}
+    for code in EDGE_CODES:
+        phasors[code] = tuple(complex(printed(text, "edge_%s_%d_re" % (plate, code)),
+                                      printed(text, "edge_%s_%d_im" % (plate, code)))
+                              for plate in ("bottom", "top"))
+    return phasors
+
+
+def copies(cell, prefix, name, count, circuit, enable):
+    """Device lines of count copies of one cell, its inner nets renamed name_net."""
+    lines = []
+    for words, positions in cell:
+        line = list(words)
+        line[0] = "%s_%s" % (words[0], name)
+        for i in positions:
+            net = words[i]
+            if net.startswith(prefix):
+                net = "%s_%s" % (name, net[len(prefix):])
+            elif net == "eni":
+                net = enable
+            elif net in ("cki", "ckq", "rfout"):
+                net = {"cki": "cki", "ckq": "ckq", "rfout": "top"}[net] + "_" + circuit
+            elif net not in ("vddpa", "vddd", "0"):
+                # enq, other cells' nets
+                net = "0"
+            line[i] = net
+        if words[0][0] == "c":
+            line[3] = "%g" % (spice_number(words[3]) * count)
+        else:
+            multipliers = [j for j, word in enumerate(line) if word.lower().startswith("m=")]
+            if multipliers:
+                line[multipliers[0]] = "m=%d" % (int(line[multipliers[0]][2:]) * count)
+            else:
+                line.append("m=%d" % count)
+        lines.append(" ".join(line))
+    return lines
+
+
+def edge_fit(phasors, vdd, cu, resistance, c_top):
+    """Edge time, slew resistance and switching ratio from a claimed cell at two codes.
+
+    Each claimed cell is taken as a ramp source behind switching_ratio times its
+    mean static switch resistance. The ramp lasts t = edge_time + slew_resistance
+    Cu (C_array - n Cu) / C_array, so its fundamental is 2 VDD / pi sin(x)/x,
+    x = pi f t, delayed by t/2 behind a gate delay common to both codes. The
+    source is the bottom plate plus the drop of the cell's current,
+    bottom + ratio r j w Cu (bottom - top); for each ratio its magnitude gives x
+    at each code, and the ratio is the one at which the phase between the two
+    sources equals x_low - x_high.
+    """
+    omega = 2 * math.pi * CARRIER
+    square = 2 * vdd / math.pi
+    codes = sorted(phasors)
+    if len(codes) != 2:
+        raise BenchError("the edge fit needs two codes, got %d" % len(codes))
+    low, high = codes
+
+    def sources(ratio):
+        return {code: bottom + ratio * resistance * 1j * omega * cu * (bottom - top)
+                for code, (bottom, top) in phasors.items()}
+
+    def ramp_angle(fraction):
+        lower, upper = 0.0, math.pi / 2
+        for _ in range(60):
+            middle = 0.5 * (lower + upper)
+            if math.sin(middle) / middle > fraction:
+                lower = middle
+            else:
+                upper = middle
+        return 0.5 * (lower + upper)
+
+    def mismatch(ratio):
+        source = sources(ratio)
+        angles = {code: ramp_angle(abs(source[code]) / square) for code in codes}
+        return cmath.phase(source[high] / source[low]) - (angles[low] - angles[high]), angles
+
+    # A source above the square wave bounds the ratio from above
+    def largest(ratio):
+        return max(abs(value) for value in sources(ratio).values()) / square
+
+    lower, upper = 0.25, 4.0
+    if largest(lower) >= 1 or largest(lower) <= 2 / math.pi:
+        raise BenchError("bottom plate of code %d or %d is not a ramp of the supply" % (low, high))
+    if largest(upper) >= 1:
+        for _ in range(60):
+            middle = 0.5 * (lower + upper)
+            if largest(middle) < 1:
+                lower = middle
+            else:
+                upper = middle
+        upper = lower
+        lower = 0.25
+    lower_mismatch, upper_mismatch = mismatch(lower)[0], mismatch(upper)[0]
+    if (lower_mismatch > 0) == (upper_mismatch > 0):
+        raise BenchError("no switching ratio from %.2f to %.2f matches the phase of the two codes" % (lower, upper))
+    for _ in range(60):
+        middle = 0.5 * (lower + upper)
+        value = mismatch(middle)[0]
+        if (value > 0) == (lower_mismatch > 0):
+            lower, lower_mismatch = middle, value
+        else:
+            upper = middle
+    ratio = 0.5 * (lower + upper)
+    angles = mismatch(ratio)[1]
+
+    c_array = CELLS * cu + c_top
+    ramps = {code: angles[code] / (math.pi * CARRIER) for code in codes}
+    loads = {code: cu * (c_array - code * cu) / c_array for code in codes}
+    slew = (ramps[low] - ramps[high]) / (loads[low] - loads[high])
+    time = ramps[high] - slew * loads[high]
+    if slew <= 0 or time < 0:
+        raise BenchError("edge fit out of range: %.1f ps and %.0f ohm" % (time * 1e12, slew))
+    return time, slew, ratio
+
+
 def clock_path(env, header, label):
     """Clock-path power and the I-to-Q skew of each sign combination at the rows."""
     source = (ROOT / "tb" / "clockpath_tb_tran_phase.sp").read_text().splitlines()
@@ -350,25 +561,36 @@ def clock_path(env, header, label):
 def parameters(env, label, mismatch=False, clock=True, energy=True):
     header = mismatch_header(env) if mismatch else env["header"]
     devices, units, bottom_to_top, top_parasitic = array_netlist(env)
-    resistance, capacitance, shunt = array_operating_points(env, header, devices, units, label)
+    r_down, r_up, capacitance, shunt = array_operating_points(env, header, devices, units, label)
     idle, enabled = driver_energy(env, header, devices, units, label) if energy else (0.0, 0.0)
     if clock:
         power_clock, skews = clock_path(env, header, label)
     else:
         power_clock, skews = 0.0, dict.fromkeys(COMBINATIONS, 0.0)
+
+    # The edge is a property of the corner, so it runs without mismatch, and each
+    # cell's own switches and capacitor enter the model once, from the operating points
+    cu = capacitance + numpy.array([bottom_to_top.get(k, 0.0) for k in range(CELLS)])
+    phasors = driver_edges(env, nominal_header(env), devices, top_parasitic, label)
+    edge_time, slew_resistance, switching_ratio = edge_fit(phasors, env["vdd"], cu.mean(),
+                                                           (0.5 * (r_down + r_up)).mean(), top_parasitic)
+
     tmatch = tmatch_values()
     lines = ["vdd %.6g" % env["vdd"], "frequency %.6g" % CARRIER,
              "p_clock %.6g" % power_clock, "p_idle %.6g" % (idle * CELLS * CARRIER),
-             "c_top %.6g" % top_parasitic, "c_shunt %.6g" % shunt]
+             "c_top %.6g" % top_parasitic, "c_shunt %.6g" % shunt,
+             "edge_time %.6g" % edge_time, "slew_resistance %.6g" % slew_resistance,
+             "switching_ratio %.6g" % switching_ratio]
     lines += ["%s %.6g" % (name, value) for name, value in tmatch.items()]
     lines += ["skew_%s %.6g" % (combination, skews[combination]) for combination in COMBINATIONS]
     for k in range(CELLS):
-        cu = capacitance[k] + bottom_to_top.get(k, 0.0)
-        lines.append("cell %d %.6g %.6g %.6g" % (k, resistance[k], cu, enabled))
+        lines.append("cell %d %.6g %.6g %.6g %.6g" % (k, r_down[k], r_up[k], cu[k], enabled))
     path = env["dir"] / ("%s.params" % label)
     path.write_text("\n".join(lines) + "\n")
-    return path, {"resistance": resistance, "capacitance": capacitance, "clock_w": power_clock,
-                  "skews": skews, "idle_w": idle * CELLS * CARRIER, "enabled_j": enabled}
+    return path, {"resistance": 0.5 * (r_down + r_up), "capacitance": capacitance, "clock_w": power_clock,
+                  "skews": skews, "idle_w": idle * CELLS * CARRIER, "enabled_j": enabled,
+                  "edge_time": edge_time, "slew_resistance": slew_resistance,
+                  "switching_ratio": switching_ratio}
 
 
 def tmatch_values():
@@ -412,7 +634,9 @@ def model_run(env, params, codes, label):
 # ==============================================================================
 
 def transistor_codes(env, codes, label, settle=6, measure=3):
-    """Extracted array with the T-match into 50 ohm, each code held for settle + measure periods."""
+    """Extracted array with the T-match into 50 ohm, each code held for settle + measure periods.
+
+    Gives output power, supply power and the load's phase (deg, against the carrier's cosine)."""
     span = settle + measure
     start = 0.1e-9
     switches = [start + (index * span + 0.8) * PERIOD for index in range(1, len(codes))]
@@ -482,8 +706,10 @@ while index < %(count)d
   let amp = 2*sqrt(c^2 + s^2)/(wstop - wstart)
   let pout = amp^2/2/50
   let psupply = -%(vdd)g*(ipa + idd)
+  let phase = 180/pi*ph(c - j(s))
   echo "pout_$&index = $&pout"
   echo "psupply_$&index = $&psupply"
+  echo "phase_$&index = $&phase"
   let index = index + 1
 end
 .endc
@@ -495,7 +721,8 @@ end
     text = ngspice(deck, deck.with_suffix(".log"))
     pout = numpy.array([printed(text, "pout_%d" % index) for index in range(len(codes))])
     supply = numpy.array([printed(text, "psupply_%d" % index) for index in range(len(codes))])
-    return pout, supply
+    phase = numpy.array([printed(text, "phase_%d" % index) for index in range(len(codes))])
+    return pout, supply, phase
 
 
 def enabled(pair, axis, k):
@@ -523,22 +750,68 @@ def dbm(watts):
 
 
 def check(env):
-    codes = [(63, 0), (32, 0), (0, 63)]
+    # Neighbouring codes follow each other, so each settles from a small step
+    codes = [(63, 0), (48, 0), (32, 0), (16, 0), (0, 63)]
+    names = {(63, 0): "", (48, 0): "_48_0", (32, 0): "_32_0", (16, 0): "_16_0", (0, 63): "_0_63"}
     # Output power leaves the clock path out, so check runs no clock-path bench
-    params, _ = parameters(env, "check", clock=False)
-    _, model_pout, model_supply = model_run(env, params, codes, "check")
-    pout, supply = transistor_codes(env, codes, "check")
-    for name, index in (("", 0), ("_32_0", 1), ("_0_63", 2)):
-        print("pout_error%s_db = %.4f" % (name, dbm(model_pout[index]) - dbm(pout[index])))
-    for name, index in (("", 0), ("_32_0", 1), ("_0_63", 2)):
-        print("model_pout%s_dbm = %.3f" % (name, dbm(model_pout[index])))
-        print("transistor_pout%s_dbm = %.3f" % (name, dbm(pout[index])))
+    params, figures = parameters(env, "check", clock=False)
+    model_phasor, model_pout, model_supply = model_run(env, params, codes, "check")
+    pout, supply, phase = transistor_codes(env, codes, "check")
+    for index, pair in enumerate(codes):
+        print("pout_error%s_db = %.4f" % (names[pair], dbm(model_pout[index]) - dbm(pout[index])))
+    for pair in ((63, 0), (32, 0), (0, 63)):
+        index = codes.index(pair)
+        print("model_pout%s_dbm = %.3f" % (names[pair], dbm(model_pout[index])))
+        print("transistor_pout%s_dbm = %.3f" % (names[pair], dbm(pout[index])))
+
+    # Mid codes along +I against (63,0), in LSB and deg, model minus transistors
+    model_phase = numpy.degrees(numpy.angle(model_phasor))
+    errors = linearity_errors(codes, model_pout, pout)
+    full = codes.index((63, 0))
+    for magnitude, error in errors.items():
+        index = codes.index((magnitude, 0))
+        shift = (model_phase[index] - model_phase[full]) - (phase[index] - phase[full])
+        print("linearity_error_%d_lsb = %.4f" % (magnitude, error))
+        print("phase_error_%d_deg = %.3f" % (magnitude, (shift + 180) % 360 - 180))
+    print("linearity_error_lsb = %.4f" % worst_magnitude(errors))
+    print("edge_time_ps = %.2f" % (figures["edge_time"] * 1e12))
+    print("slew_resistance_ohm = %.1f" % figures["slew_resistance"])
+    print("switching_ratio = %.4f" % figures["switching_ratio"])
+
     # Efficiency of the array alone: the transistor run feeds no clock path either
-    for name, index in (("", 0), ("_32_0", 1)):
+    for name, pair in (("", (63, 0)), ("_32_0", (32, 0))):
+        index = codes.index(pair)
         model_eff = 100 * model_pout[index] / model_supply[index]
         eff = 100 * pout[index] / supply[index]
         print("array_eff%s_pct = %.3f" % (name, eff))
         print("array_eff%s_error_pct = %.3f" % (name, model_eff - eff))
+
+
+def linearity_errors(codes, model_pout, pout):
+    """Model minus transistors at each (n,0) but (63,0), in LSB, where each side's
+    amplitude is taken as 63 |V(n,0)| / |V(63,0)|, so that (63,0) matches."""
+    if (63, 0) not in codes:
+        raise BenchError("no (63,0) to normalise to")
+    reference = codes.index((63, 0))
+    if len(model_pout) != len(codes) or len(pout) != len(codes):
+        raise BenchError("%d codes, %d model and %d transistor powers" % (len(codes), len(model_pout), len(pout)))
+    if model_pout[reference] <= 0 or pout[reference] <= 0:
+        raise BenchError("no output at (63,0)")
+    errors = {}
+    for index, (code_i, code_q) in enumerate(codes):
+        if code_q != 0 or code_i in (0, 63):
+            continue
+        if code_i < 0 or model_pout[index] < 0 or pout[index] < 0:
+            raise BenchError("linearity is judged along +I, not at (%d,%d)" % (code_i, code_q))
+        errors[code_i] = CELLS * (math.sqrt(model_pout[index] / model_pout[reference])
+                                  - math.sqrt(pout[index] / pout[reference]))
+    if not errors:
+        raise BenchError("no mid code along +I to judge")
+    return errors
+
+
+def worst_magnitude(errors):
+    return max(abs(error) for error in errors.values())
 
 
 def inl(env):

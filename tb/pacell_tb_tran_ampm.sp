@@ -247,6 +247,21 @@ let amplitude_v = full
 echo "amplitude_v_f63 = $&amplitude_v"
 echo "vector_error_pct = $&worst"
 
+* endpoint INL in LSB: along +I through (0,0) and (63,0), which amplitude_lsb
+* gives lane by lane, and along the diagonal through (0,0) and (31,31)
+let inl_i = 0
+foreach lane i48 i32 i24 i16 i8
+  let inl_i = max(inl_i, abs(63*mag(z_$lane)/full - ni_$lane))
+end
+let inl_d = 0
+foreach lane d24 d16 d8
+  let inl = 31*mag(z_$lane)/mag(z_d31) - ni_$lane
+  let inl_d = max(inl_d, abs(inl))
+  echo "inl_lsb_$lane = $&inl"
+end
+echo "inl_lsb = $&inl_i"
+echo "inl_diagonal_lsb = $&inl_d"
+
 * supply power of each lane
 foreach lane f63 i32 i16 d31
   let ppa = 0

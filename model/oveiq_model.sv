@@ -180,28 +180,74 @@ module oveiq_model;
         if (value != value) $fatal(1, "model: no %s in %s", name, path);
     endtask
 
-    // Admittance of each cell, claimed and idle, and impedance of the T-match at the carrier
-    real y_claimed_re [CELLS];
-    real y_claimed_im [CELLS];
-    real y_idle_re    [CELLS];
-    real y_idle_im    [CELLS];
-    real c_array;
+    // Impedance of the T-match at the carrier, and the array's admittance with every cell idle
+    real c_array, idle_re, idle_im;
     real z_line_re, z_line_im, z_shunt_re, z_shunt_im, z_branch_re, z_branch_im;
 
+    // For each axis (I, Q) and count of claimed cells: the switched capacitance,
+    // the sums over the claimed cells of F y (source gain), conj(F) y and |F|^2 y
+    // (source power) with F the edge factor of each, the claimed cells'
+    // admittance above their idle one, and their driver power
+    real axis_c        [2][CELLS+1];
+    real axis_gain_re  [2][CELLS+1];
+    real axis_gain_im  [2][CELLS+1];
+    real axis_conj_re  [2][CELLS+1];
+    real axis_conj_im  [2][CELLS+1];
+    real axis_power_re [2][CELLS+1];
+    real axis_extra_re [2][CELLS+1];
+    real axis_extra_im [2][CELLS+1];
+    real axis_drivers  [2][CELLS+1];
+
     task automatic prepare();
-        real omega, d, y_re, y_im;
+        real omega, d, y_re, y_im, claimed_re, claimed_im, t, f_re, f_im;
+        real gain_re, gain_im, conj_re, conj_im, power_re, extra_re, extra_im, drivers, c_axis;
+        int k;
         omega = 2.0 * PI * frequency;
 
-        // y = 1 / (r + 1 / (j w cu)), r of a claimed cell from both switches
         c_array = c_top;
-        for (int k = 0; k < CELLS; k++) begin
-            cell_admittance(omega, cu[k], switching_ratio * 0.5 * (r_down[k] + r_up[k]), y_re, y_im);
-            y_claimed_re[k] = y_re;
-            y_claimed_im[k] = y_im;
-            cell_admittance(omega, cu[k], r_down[k], y_re, y_im);
-            y_idle_re[k] = y_re;
-            y_idle_im[k] = y_im;
+        idle_re = 0.0;
+        idle_im = omega * c_top;
+        for (k = 0; k < CELLS; k++) begin
             c_array += cu[k];
+            cell_admittance(omega, cu[k], r_down[k], y_re, y_im);
+            idle_re += y_re;
+            idle_im += y_im;
+        end
+
+        // I claims cells from 0 up, Q from 62 down
+        for (int axis = 0; axis < 2; axis++) begin
+            for (int count = 0; count <= CELLS; count++) begin
+                c_axis = 0.0;
+                for (int j = 0; j < count; j++) c_axis += cu[axis == 0 ? j : CELLS - 1 - j];
+                gain_re = 0.0; gain_im = 0.0; conj_re = 0.0; conj_im = 0.0; power_re = 0.0;
+                extra_re = 0.0; extra_im = 0.0; drivers = 0.0;
+                for (int j = 0; j < count; j++) begin
+                    k = axis == 0 ? j : CELLS - 1 - j;
+
+                    // y = 1 / (r + 1 / (j w cu)), r of a claimed cell from both switches
+                    cell_admittance(omega, cu[k], switching_ratio * 0.5 * (r_down[k] + r_up[k]), claimed_re, claimed_im);
+                    cell_admittance(omega, cu[k], r_down[k], y_re, y_im);
+                    t = edge_ramp(cu[k], c_axis);
+                    edge_factor(t, f_re, f_im);
+                    gain_re += f_re * claimed_re - f_im * claimed_im;
+                    gain_im += f_re * claimed_im + f_im * claimed_re;
+                    conj_re += f_re * claimed_re + f_im * claimed_im;
+                    conj_im += f_re * claimed_im - f_im * claimed_re;
+                    power_re += magnitude2(f_re, f_im) * claimed_re;
+                    extra_re += claimed_re - y_re;
+                    extra_im += claimed_im - y_im;
+                    drivers += energy[k] * frequency;
+                end
+                axis_c[axis][count] = c_axis;
+                axis_gain_re[axis][count] = gain_re;
+                axis_gain_im[axis][count] = gain_im;
+                axis_conj_re[axis][count] = conj_re;
+                axis_conj_im[axis][count] = conj_im;
+                axis_power_re[axis][count] = power_re;
+                axis_extra_re[axis][count] = extra_re;
+                axis_extra_im[axis][count] = extra_im;
+                axis_drivers[axis][count] = drivers;
+            end
         end
 
         // Load branch, shunt node and the series inductor from the top plate
@@ -261,12 +307,8 @@ module oveiq_model;
                             output real p_out, output real p_supply);
         int cells_i, cells_q;
         bit negative_i, negative_q;
-        real source, angle_i, angle_q, skew, d, omega, t, f_re, f_im, y_re, y_im;
+        real source, angle_i, angle_q, skew, d, c_i, c_q;
         real drive_i_re, drive_i_im, drive_q_re, drive_q_im;
-        real c_i, c_q, p_drivers, array_re, array_im;
-        real gain_i_re, gain_i_im, gain_q_re, gain_q_im;
-        real conj_i_re, conj_i_im, conj_q_re, conj_q_im;
-        real power_i_re, power_q_re;
         real norton_re, norton_im, total_re, total_im;
         real top_re, top_im, line_re, line_im, mid_re, mid_im;
         real p_fundamental, p_sharing;
@@ -275,7 +317,6 @@ module oveiq_model;
         cells_q = kept_q(code_i, code_q);
         negative_i = code_i < 0;
         negative_q = code_q < 0;
-        omega = 2.0 * PI * frequency;
 
         // Axis phases: I at 0 deg, Q at -90 deg less the clock path's skew
         case ({negative_i, negative_q})
@@ -292,51 +333,14 @@ module oveiq_model;
         drive_q_re = source * $cos(angle_q);
         drive_q_im = source * $sin(angle_q);
 
-        // Capacitance switched by each axis
-        c_i = 0.0; c_q = 0.0;
-        for (int k = 0; k < CELLS; k++) begin
-            if (enable_i(cells_i, k)) c_i += cu[k];
-            else if (enable_q(cells_q, k)) c_q += cu[k];
-        end
-
-        // Array admittance, and for each axis the sums of F y (source gain), conj(F) y
-        // and |F|^2 y (source power), F the edge factor of each claimed cell
-        array_re = 0.0; array_im = omega * c_top; p_drivers = 0.0;
-        gain_i_re = 0.0; gain_i_im = 0.0; gain_q_re = 0.0; gain_q_im = 0.0;
-        conj_i_re = 0.0; conj_i_im = 0.0; conj_q_re = 0.0; conj_q_im = 0.0;
-        power_i_re = 0.0; power_q_re = 0.0;
-        for (int k = 0; k < CELLS; k++) begin
-            if (enable_i(cells_i, k) || enable_q(cells_q, k)) begin
-                y_re = y_claimed_re[k]; y_im = y_claimed_im[k];
-                t = edge_ramp(cu[k], enable_i(cells_i, k) ? c_i : c_q);
-                edge_factor(t, f_re, f_im);
-                p_drivers += energy[k] * frequency;
-                if (enable_i(cells_i, k)) begin
-                    gain_i_re += f_re * y_re - f_im * y_im;
-                    gain_i_im += f_re * y_im + f_im * y_re;
-                    conj_i_re += f_re * y_re + f_im * y_im;
-                    conj_i_im += f_re * y_im - f_im * y_re;
-                    power_i_re += magnitude2(f_re, f_im) * y_re;
-                end else begin
-                    gain_q_re += f_re * y_re - f_im * y_im;
-                    gain_q_im += f_re * y_im + f_im * y_re;
-                    conj_q_re += f_re * y_re + f_im * y_im;
-                    conj_q_im += f_re * y_im - f_im * y_re;
-                    power_q_re += magnitude2(f_re, f_im) * y_re;
-                end
-            end else begin
-                y_re = y_idle_re[k]; y_im = y_idle_im[k];
-            end
-            array_re += y_re;
-            array_im += y_im;
-        end
-
-        // Norton source of the array, loaded by the T-match
-        norton_re = drive_i_re * gain_i_re - drive_i_im * gain_i_im + drive_q_re * gain_q_re - drive_q_im * gain_q_im;
-        norton_im = drive_i_re * gain_i_im + drive_i_im * gain_i_re + drive_q_re * gain_q_im + drive_q_im * gain_q_re;
+        // Norton source of the array, loaded by the array and the T-match
+        norton_re = drive_i_re * axis_gain_re[0][cells_i] - drive_i_im * axis_gain_im[0][cells_i]
+                    + drive_q_re * axis_gain_re[1][cells_q] - drive_q_im * axis_gain_im[1][cells_q];
+        norton_im = drive_i_re * axis_gain_im[0][cells_i] + drive_i_im * axis_gain_re[0][cells_i]
+                    + drive_q_re * axis_gain_im[1][cells_q] + drive_q_im * axis_gain_re[1][cells_q];
         d = magnitude2(z_line_re, z_line_im);
-        total_re = array_re + z_line_re / d;
-        total_im = array_im - z_line_im / d;
+        total_re = idle_re + axis_extra_re[0][cells_i] + axis_extra_re[1][cells_q] + z_line_re / d;
+        total_im = idle_im + axis_extra_im[0][cells_i] + axis_extra_im[1][cells_q] - z_line_im / d;
 
         // Top plate, line current, shunt node and load
         d = magnitude2(total_re, total_im);
@@ -353,14 +357,19 @@ module oveiq_model;
         p_out = magnitude2(out_re, out_im) / (2.0 * R_LOAD);
 
         // Fundamental power of the sources: Re{conj(v F) (v F - top) y} / 2 over the claimed cells
-        p_fundamental = 0.5 * (fundamental(drive_i_re, drive_i_im, top_re, top_im, power_i_re, conj_i_re, conj_i_im)
-                               + fundamental(drive_q_re, drive_q_im, top_re, top_im, power_q_re, conj_q_re, conj_q_im));
+        p_fundamental = 0.5 * (fundamental(drive_i_re, drive_i_im, top_re, top_im, axis_power_re[0][cells_i],
+                                           axis_conj_re[0][cells_i], axis_conj_im[0][cells_i])
+                               + fundamental(drive_q_re, drive_q_im, top_re, top_im, axis_power_re[1][cells_q],
+                                             axis_conj_re[1][cells_q], axis_conj_im[1][cells_q]));
 
         // Charge sharing at each edge of each axis, the rest of the array in series
+        c_i = axis_c[0][cells_i];
+        c_q = axis_c[1][cells_q];
         p_sharing = frequency * vdd * vdd
                     * (c_i * (c_array - c_i) + c_q * (c_array - c_q)) / c_array;
 
-        p_supply = p_fundamental + p_sharing + p_drivers + p_idle + p_clock;
+        p_supply = p_fundamental + p_sharing + axis_drivers[0][cells_i] + axis_drivers[1][cells_q]
+                   + p_idle + p_clock;
     endtask
 
     // Re{|v|^2 sum |F|^2 y - conj(v) top sum conj(F) y}

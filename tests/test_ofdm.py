@@ -205,9 +205,10 @@ def test_testbench_writes_a_phasor_a_code_and_rejects_garbled_lines(tmp_path):
     assert build.returncode == 0, build.stderr
     scalars = {"vdd": 1.2, "frequency": 9e8, "p_clock": 0, "p_idle": 0, "c_top": 8e-14, "c_shunt": 5.24e-12,
                "l_series": 12.54e-9, "r_series": 2.36, "l_load": 2.8e-9, "r_load": 0.528, "skew_pos_pos": 0,
-               "skew_neg_neg": 0, "skew_pos_neg": 0, "skew_neg_pos": 0}
+               "skew_neg_neg": 0, "skew_pos_neg": 0, "skew_neg_pos": 0, "edge_time": 0, "slew_resistance": 0,
+               "switching_ratio": 1}
     params = write(tmp_path / "params.txt", "".join(f"{name} {value}\n" for name, value in scalars.items())
-                   + "".join(f"cell {k} 75 6.35e-14 1e-13\n" for k in range(63)))
+                   + "".join(f"cell {k} 75 75 6.35e-14 1e-13\n" for k in range(63)))
 
     def run(text):
         codes = write(tmp_path / "codes.txt", text)

@@ -55,14 +55,32 @@ class DatasheetError(Exception):
 
 def rows_of(config):
     """Rows of a configuration and its included limits, in file order."""
-    text = (ROOT / config).read_text()
-    data = tomllib.loads(text)
-    rows = []
+    return configuration(config)[0]
+
+
+def configuration(config):
+    """Rows, corner names and benches without corners of a configuration and its included limits."""
+    data = tomllib.loads((ROOT / config).read_text())
+    rows, corners, cornerless = [], [], set()
     if "include" in data:
-        rows += rows_of(data["include"])
-    for row in data.get("spec", []):
-        rows.append(row)
-    return rows
+        rows, corners, cornerless = configuration(data["include"])
+    rows += data.get("spec", [])
+    corners += [corner["name"] for corner in data.get("corner", [])]
+    cornerless |= {bench["name"] for bench in data.get("bench", []) if "no_corners" in bench}
+    return rows, corners, cornerless
+
+
+def judged_at(wheres, corners, cornerless):
+    """Corners at which a row was judged without mismatch, and those of its samples, from its records."""
+    if cornerless:
+        return "none, one run", "none"
+    nominal = [where for where in wheres if "sample" not in where]
+    sampled = sorted({re.split(r"[ ,]", where)[0] for where in wheres if "sample" in where})
+    if sorted(set(nominal)) == sorted(corners) and len(corners) > 1:
+        nominal_at = "all %d" % len(corners)
+    else:
+        nominal_at = ", ".join(corner for corner in corners if corner in nominal) or "none"
+    return nominal_at, "at " + ", ".join(sampled) if sampled else "none"
 
 
 def values_of(folder):
@@ -124,38 +142,42 @@ def rows_table(signoff, run):
     lines = []
     for config, folder in (("signoff/oveiq.toml", signoff / "oveiq"), ("signoff/cellarray.toml", signoff / "cellarray")):
         values = values_of(folder)
-        for row in rows_of(config):
+        rows, corners, cornerless = configuration(config)
+        for row in rows:
             found = values.get(row["name"])
             if not found:
                 raise DatasheetError("row %s has no figure in %s" % (row["name"], folder))
             bench = row["figure"].split(".")[0]
             nominal = [value for where, value in found if "sample" not in where]
             samples = [value for where, value in found if "sample" in where]
-            judged = samples if row.get("samples") and samples else nominal
+            judged = nominal + samples
             typical = [value for where, value in found if where == "tt"]
-            spread = ""
+            nominal_at, samples_at = judged_at([where for where, _ in found], corners, bench in cornerless)
+            spread = samples_at
             if row.get("statistic"):
                 # The values are the statistic's bounds, not the samples themselves
                 counts = re.findall(r"of (\d+) samples", " ".join(where for where, _ in found))
-                spread = "%s %s to %s over %s samples" % (row["statistic"], number(min(samples)),
-                                                           number(max(samples)), counts[0] if counts else "?")
+                spread = "%s samples %s, %s %s to %s" % (counts[0] if counts else "?", samples_at, row["statistic"],
+                                                          number(min(samples)), number(max(samples)))
             elif samples:
                 mean = sum(samples) / len(samples)
                 sigma = math.sqrt(sum((value - mean) ** 2 for value in samples) / max(1, len(samples) - 1))
-                spread = "%s to %s (sigma %s, %d samples)" % (number(min(samples)), number(max(samples)),
-                                                              number(sigma, 2), len(samples))
+                spread = "%d %s, %s to %s (sigma %s)" % (len(samples), samples_at, number(min(samples)),
+                                                         number(max(samples)), number(sigma, 2))
             status = "met" if margin(row, judged) >= 0 else "missed"
             if row.get("stretch"):
                 status = "stretch, " + status
             lines.append([row["name"], limit_text(row) + (" %s" % row.get("unit", "")).rstrip(),
                           number(min(nominal)) if nominal else "", number(typical[0]) if typical else "",
-                          number(max(nominal)) if nominal else "", spread, number(margin(row, judged)),
+                          number(max(nominal)) if nominal else "", nominal_at, spread, number(margin(row, judged)),
                           SOURCES.get(bench, SCHEMATIC), status])
-    header = ["Row", "Limit", "Min", "Typ", "Max", "Mismatch (tt)", "Margin", "Source", "Status"]
+    header = ["Row", "Limit", "Min", "Typ", "Max", "Corners", "Mismatch", "Margin", "Source", "Status"]
     intro = ("Every row of the specification and of the project is listed with its limit, its least, typical "
-             "(tt) and greatest value over the four corners, the spread of its mismatch samples where it has "
-             "them, and its margin to the limit (worst corner or sample). All figures come from %s.\n\n" % run)
-    return intro + list_table("Electrical characteristics", header, lines, [14, 12, 8, 8, 8, 16, 8, 14, 7])
+             "(tt) and greatest value over the corners at which it is judged without mismatch, the mismatch "
+             "samples it is judged on with their spread, and its margin to the limit (worst corner or sample). "
+             "A row is judged at exactly these corners and samples and nowhere else in CI. All figures come "
+             "from %s.\n\n" % run)
+    return intro + list_table("Electrical characteristics", header, lines, [13, 11, 7, 7, 7, 9, 16, 7, 13, 7])
 
 
 def model_table(signoff, run):

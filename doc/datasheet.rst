@@ -17,6 +17,8 @@ selector for each axis passes the positive or the negative phase, and once a sym
 strobe, taken from the quarter period in which both axis clocks are high, retimes every enable
 and both signs into the cells' clock-gating latches. A SystemVerilog allocator, clocked by the
 core's own 112.5 MHz symbol clock, turns two 7-bit codes into the 126 enables and two signs.
+PH90 lags PH0 and clocks the Q cells, so full-scale Q lags full-scale I by 90 deg and the output
+follows I cos wt + Q sin wt; a baseband written for I cos wt - Q sin wt negates Q.
 
 The main figures at the typical corner are 9.8 dBm at full scale with 41 % efficiency (drivers,
 divider and every latch included), 21 % at the 6 dB back-off code (32,0), and a supply power of
@@ -55,7 +57,10 @@ The core's ports are listed below. The allocator's ports are named in lower case
      - Function
    * - CKP, CKN
      - in
-     - 1.8 GHz differential clock, full CMOS swing, fed through 50 ohm each
+     - 1.8 GHz differential clock, full CMOS swing, fed through 50 ohm each, 50 % duty within
+       0.4 %. quaddiv times PH0 and PH90 from opposite edges of the clock, so each percent of
+       duty error (5.6 ps) moves the I-to-Q phase by 1.8 deg, and 0.4 % takes up the 0.74 deg
+       margin that row iq_phase keeps at ss_cold
    * - RST_N
      - in
      - reset, active low, shared with the allocator; parks both sign selectors, clears the 126
@@ -113,6 +118,10 @@ specification span.
      - -40
      - 27
      - 105
+   * - Input clock duty cycle, CKP high (%)
+     - 49.6
+     - 50
+     - 50.4
    * - Carrier (MHz)
      -
      - 900
@@ -144,23 +153,30 @@ section 6, fed by block runs of the same netlists at the same corner.
 ====================
 
 The model (model/oveiq_model.sv) is a real-number SystemVerilog module. Each cell is a square
-wave of fundamental 2 VDD/pi behind its switch resistance and its unit capacitor, and idle cells
-hold their bottom plate at ground. The cells join at the top plate with its parasitic
-capacitance, and the T-match (series inductor with its loss, shunt capacitor, series inductor
-with its loss) carries the output into 50 ohm. Supply power adds the fundamental power of the
-sources, the charge-sharing loss of each axis's two edges a period against the rest of the
-array, the driver energy of every claimed cell, the idle cells and the clock path. The
-equations follow L. Chen, "High Efficiency IQ-sharing Transmitter", MSc thesis, Delft
-University of Technology, 2016, section 3.3.
+wave of fundamental 2 VDD/pi behind its switch resistance and its unit capacitor, and idle
+cells hold their bottom plate at ground. Two terms bend the output with code: a claimed cell's
+edge is a ramp that slows as fewer cells share the swing, which keeps sin(x)/x of the
+fundamental and delays it by half the ramp, and a claimed cell loses more in its switches than
+an idle one, so the array's loss grows with the number of claimed cells. The cells join at the
+top plate with its parasitic capacitance, and the T-match (series inductor with its loss, shunt
+capacitor, series inductor with its loss) carries the output into 50 ohm. Supply power adds the
+fundamental power of the sources, the charge-sharing loss of each axis's two edges a period
+against the rest of the array, the driver energy of every claimed cell, the idle cells and the
+clock path. The equations follow L. Chen, "High Efficiency IQ-sharing Transmitter", MSc thesis,
+Delft University of Technology, 2016, section 3.3.
 
 Its parameters come from runs that each model bench makes at its own corner: operating points
-of the extracted array give each cell's switch resistance ((Rn + Rp)/2, 50 mV from each rail)
-and each cell's capacitance (its cap_cmim with the extracted bottom-to-top parasitic), one
+of the extracted array give each cell's switch resistances to ground and to the supply (50 mV
+from each rail) and each cell's capacitance (its cap_cmim with the extracted bottom-to-top
+parasitic); a transient of the extracted cell 31, copied for the claimed and the idle cells of
+(8,0) and (56,0) with ideal clocks and supplies, gives the ramp and the switch-loss terms; one
 short transient of the array with the unit capacitors left out gives the driver energy of a
-claimed and of an idle cell, and the clock-path bench gives the clock power and the I-to-Q skew
+claimed and of an idle cell; and the clock-path bench gives the clock power and the I-to-Q skew
 of each sign combination. INL takes neither energy nor skew, which do not move the amplitude
-along one axis. The model leaves out AM-PM from the finite edge rate, settling after a code
-change, supply bounce and the change of switch resistance with current.
+along one axis. The model leaves out settling after a code change, supply bounce, the clock
+path's delay against code, harmonics beyond the charge-sharing loss and the change of switch
+resistance with current, and with them the part of the array's gain compression with code that
+the packaged supplies and the clock path add in the whole circuit (section 5, row inl).
 
 .. include:: datasheet_model.rst
 
@@ -177,8 +193,16 @@ magnitude, and each sign is high for a negative code. Reset clears every output.
 alloc_bench, alloc_cases and alloc_reset in section 5 come from an exhaustive Icarus bench of
 all 16,384 code pairs against the model's own sharing rule and a reset test with unknown inputs.
 The rows alloc_setup_slack, alloc_hold_slack and alloc_route_drc come from the stock OpenROAD
-flow of the kit at 112.5 MHz, with slow and fast corners and a 5 % derate, outputs due 4.44 ns
-after the clock so that the load strobe keeps four carrier periods of margin.
+flow of the kit at 112.5 MHz, with slow and fast corners, a 5 % derate and outputs due 4.44 ns
+(four carrier periods) after the clock.
+
+The 4.44 ns is a bound on the allocator, not the time of the load. The core takes the outputs
+into its retiming latches on the load strobe LD, which is cut from the quarter period in which
+both axis clocks are high, so its place in the symbol depends on the signs and on the corner,
+and the retiming latches close on the falling edge of LD. LD comes about four carrier periods
+after SYMCLK, on some sign pairs and corners a little before the bound. The allocator is far
+faster than the bound: at the slow library corner the flow's worst setup slack of 0.583 ns puts
+every output within 3.9 ns of the clock, and the typical and fast libraries are faster still.
 
 8. Budgets
 ==========
@@ -201,8 +225,10 @@ whole-circuit points.
 
 .. image:: datasheet_efficiency.png
 
-The endpoint INL of the four half-axes over the 16 mismatch samples at tt is shown below,
-with the 0.8 LSB limit.
+The model's endpoint INL of the four half-axes over the 16 mismatch samples at tt is shown
+below, with the 0.8 LSB limit. It holds the cells' mismatch and the model's bend with code,
+which follows the bare array; the whole circuit, with its packaged supplies and clock path,
+bends further, by the figures that section 5 gives at row inl (0.43 LSB at (32,0) at tt).
 
 .. image:: datasheet_inl.png
 

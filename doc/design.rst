@@ -776,12 +776,16 @@ time. The .ci/run of commit 80074f9 gave the figures below (model minus transist
      - 0.45
      - -38.0
 
-The model reads high at the slow corners by a quarter of a dB. There the drivers' edges take
-a larger share of the period, and the model's square wave, which holds full swing for the
-whole half period, overstates the fundamental. The INL of the 16 mismatch samples lies between
-0.031 and 0.043 LSB (make model on commit d15c026), where the cells' switch resistances spread
-by 1.0 to 1.4 % and their capacitances by 0.14 to 0.17 % (one standard deviation over the 63
-cells of a sample).
+In that run the model read high at the slow corners by a quarter of a dB. There the drivers'
+edges take a larger share of the period, and the model's square wave, which held full swing for
+the whole half period, overstated the fundamental. Before the model had its ramp and
+switch-loss terms, the INL of the 16 mismatch samples lay between 0.031 and 0.043 LSB (make
+model on commit d15c026): the cells' spread alone, their switch resistances by 1.0 to 1.4 % and
+their capacitances by 0.14 to 0.17 % (one standard deviation over the 63 cells of a sample).
+With the terms, model_inl gives 0.212 to 0.233 LSB (signoff sim of commit b295d62, 16 samples
+at tt), and the whole circuit's own bend at (32,0), 63 abs(V(32,0)) / abs(V(63,0)) - 32 from
+the codes bench, is 0.43 LSB at tt, 0.65 at ss_hot and ss_cold and 0.27 at ff_cold (signoff sim
+of commit b295d62).
 
 The EVM bench draws one mismatch sample (seed 1) for the array and the clock path alike. At
 ss_hot and ss_cold that draw skews I against Q by up to 5.5 and 7.2 deg on some sign
@@ -803,7 +807,8 @@ the tied pairs with magnitudes from 32 to 63.
 
 flow/run.sh takes the allocator through the kit's stock OpenROAD flow on one thread. The
 clock is 8.889 ns, inputs may arrive half a symbol after the edge, and outputs are due four
-carrier periods (4.44 ns) after it, when the earliest load strobe follows. Both Liberty
+carrier periods (4.44 ns) after it. That is a bound, not the strobe's time: LD's place in the
+symbol depends on the signs and the corner (oveiq datasheet, section 7). Both Liberty
 corners are timed with a 5 % derate. The .ci/run of commit 80074f9 gave a worst setup slack of
 0.583 ns (slow corner, an input-to-register path that hold repair had lengthened) and a worst
 hold slack of 0.073 ns (fast corner), with no violation left by the router. The flow took

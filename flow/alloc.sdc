@@ -30,10 +30,14 @@ set_input_transition 0.1 [all_inputs]
 # Enables and signs
 # ==============================================================================
 
-# The retiming latches in the core load no earlier than four carrier periods
-# after SYMCLK rises, so every output must settle by then and the rest of the
-# symbol is the output delay. The latches close long before the next edge,
-# which leaves the hold side at the edge itself.
+# The core's retiming latches take these outputs on its load strobe LD, cut
+# from the quarter period in which both axis clocks are high, so its place in
+# the symbol depends on the signs and on the corner; the latches close on LD's
+# falling edge. LD comes about four carrier periods after SYMCLK rises, on some
+# sign pairs and corners a little before the bound below. The bound holds every
+# output to four carrier periods after the edge, and the rest of the symbol is
+# the output delay; the routed logic settles well inside it. The latches close
+# long before the next edge, which leaves the hold side at the edge itself.
 set load_time [expr 4 * $carrier_period]
 
 set_output_delay -max [expr $clk_period - $load_time] -clock symclk [all_outputs]

@@ -138,6 +138,25 @@ def list_table(title, header, lines, widths):
     return "\n".join(text) + "\n"
 
 
+def whole_circuit_bend(folder):
+    """63 |V(32,0)| / |V(63,0)| - 32 in LSB at each corner, from the output powers of the codes bench."""
+    bends = []
+    for corner in CORNERS:
+        codes = figures_of(folder, "codes", corner)
+        ratio = 10 ** ((codes["pout_i32_q0_dbm"] - codes["pout_i63_q0_dbm"]) / 20)
+        bends.append("%s %s" % (corner, number(CELLS * ratio - 32, 2)))
+    return ", ".join(bends)
+
+
+def source_of(row, bench, folder):
+    """Netlist behind a row; the INL row also says what its model leaves to the whole circuit."""
+    source = SOURCES.get(bench, SCHEMATIC)
+    if row["name"] == "inl":
+        source += (": the cells' mismatch and the model's bend with code; the whole circuit's own bend at (32,0) "
+                   "(codes), in LSB: %s" % whole_circuit_bend(folder))
+    return source
+
+
 def rows_table(signoff, run):
     lines = []
     for config, folder in (("signoff/oveiq.toml", signoff / "oveiq"), ("signoff/cellarray.toml", signoff / "cellarray")):
@@ -170,7 +189,7 @@ def rows_table(signoff, run):
             lines.append([row["name"], limit_text(row) + (" %s" % row.get("unit", "")).rstrip(),
                           number(min(nominal)) if nominal else "", number(typical[0]) if typical else "",
                           number(max(nominal)) if nominal else "", nominal_at, spread, number(margin(row, judged)),
-                          SOURCES.get(bench, SCHEMATIC), status])
+                          source_of(row, bench, folder), status])
     header = ["Row", "Limit", "Min", "Typ", "Max", "Corners", "Mismatch", "Margin", "Source", "Status"]
     intro = ("Every row of the specification and of the project is listed with its limit, its least, typical "
              "(tt) and greatest value over the corners at which it is judged without mismatch, the mismatch "

@@ -7,7 +7,9 @@ either axis and the peak output is that of a polar DAC. A quadrature divider mak
 from a 1.8 GHz clock, a sign selector for each axis picks the phase, per-cell clock-gating
 latches take the enables once per symbol, and a lumped T-match couples the capacitor array to
 50 ohm. A SystemVerilog allocator turns two 7-bit codes into the 126 thermometer enables and
-two signs, clocked at 112.5 MS/s by the divider's own symbol clock.
+two signs, clocked at 112.5 MS/s by the divider's own symbol clock. PH90 lags PH0 and clocks
+the Q cells, so full-scale Q lags full-scale I by 90 deg and the output follows
+I cos wt + Q sin wt; a baseband written for I cos wt - Q sin wt negates Q.
 
 ## 1. Block diagram
 

@@ -180,8 +180,9 @@ the packaged supplies and the clock path add in the whole circuit (section 5, ro
 
 .. include:: datasheet_model.rst
 
-The model reads higher than the transistors at the slow corners, where the slower driver edges
-shorten the effective drive that the model's square wave assumes.
+With its ramp and switch-loss terms the model stays within 0.07 dB of the array and T-match at
+every corner and code of the table, and row model_linearity holds its mid codes to the bare
+array within 0.08 LSB (section 5).
 
 7. Allocator
 ============

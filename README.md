@@ -29,7 +29,7 @@ I cos wt + Q sin wt; a baseband written for I cos wt - Q sin wt negates Q.
 The table gives every row of the specification and of the project, as the minimum and maximum
 over the corners of the lock (tt 1.2 V 27 C, ss_hot 1.08 V 105 C, ss_cold 1.08 V -40 C,
 ff_cold 1.32 V -40 C) or over the mismatch samples at tt. The figures are from the .ci/run of
-commit 80074f9 on a clean clone (30.9 minutes on 8 cores, 218.6 CPU-minutes); CI runs the
+commit 01e6876 on a clean clone (32.1 minutes on 8 cores, 225.5 CPU-minutes); CI runs the
 same benches on every commit. *Extracted* means that the bench simulates the drawn
 array (cellarray) from its extraction, capacitance only, with the rest of the core from its
 schematics; *schematic* means that the bench has no drawn part; *model* means the behavioural
@@ -47,10 +47,11 @@ typical values, margins and sources of the same run.
 | iq_amplitude | I over Q amplitude | within 0.15 dB | 0.001 dB | 0.016 dB | 8 samples | extracted |
 | iq_phase | I over Q phase | 87 to 93 deg | 87.74 deg | 89.89 deg | 4 corners | extracted |
 | iq_phase_mismatch | I over Q phase | 87 to 93 deg | 88.64 deg | 90.99 deg | 8 samples | extracted |
-| inl | endpoint INL, four half-axes | at most 0.8 LSB | 0.031 LSB | 0.043 LSB | 16 samples | model |
+| inl | the model's endpoint INL, four half-axes: the cells' mismatch and the model's bend with code; the whole circuit's own bend at (32,0), 63 abs(V(32,0)) / abs(V(63,0)) - 32 from codes, is 0.43 LSB at tt, 0.65 at ss_hot and ss_cold, 0.27 at ff_cold | at most 0.8 LSB | 0.212 LSB | 0.233 LSB | 16 samples | model |
 | supply_power | supply power at (63,0) | at most 26 mW at tt | 23.21 mW | 23.21 mW | tt | extracted |
-| model_agreement | model minus transistors at (63,0) | within 0.5 dB | -0.003 dB | 0.249 dB | 4 corners | model, extracted |
-| evm (stretch) | EVM, 8 MHz 64-QAM OFDM, one mismatch draw | at most -28 dB | -38.23 dB | -25.53 dB | 4 corners | model |
+| model_agreement | model minus transistors at (63,0) | within 0.5 dB | -0.019 dB | 0.055 dB | 4 corners | model, extracted |
+| model_linearity | model minus bare array at (16,0), (32,0), (48,0), scaled to (63,0) | at most 0.2 LSB | 0.025 LSB | 0.076 LSB | 4 corners | model, extracted |
+| evm (stretch) | EVM, 8 MHz 64-QAM OFDM, one mismatch draw | at most -28 dB | -37.91 dB | -25.17 dB | 4 corners | model |
 | divider_startup | periods to start after VDD | at most 4 | 0.03 | 1.28 | 4 corners | schematic |
 | alloc_bench | allocator outputs unlike the reference | 0 | 0 | 0 | Icarus | RTL |
 | alloc_cases | code pairs checked | at least 16,384 | 16,384 | 16,384 | Icarus | RTL |
@@ -95,8 +96,8 @@ make test    # builds everything, runs the unit tests and signoff on each config
 
 `make typ` prints the output power and phase of (63,0), (0,63), (31,31) and (-20,17) from its
 own 46 ns run at tt; on commit 6aba343 it took 9.9 minutes of one core and printed a worst
-vector error of 1.46 % at (31,31). `make test` is what `.ci/run` calls; on commit 80074f9
-.ci/run took 30.9 minutes on 8 cores and 218.6 CPU-minutes, over the aims of 30 minutes and
+vector error of 1.46 % at (31,31). `make test` is what `.ci/run` calls; on commit 01e6876
+.ci/run took 32.1 minutes on 8 cores and 225.5 CPU-minutes, over the aims of 30 minutes and
 200 CPU-minutes (doc/design.rst, section 10, gives the time of each bench and the cuts
 tried). `make corners` runs codes at every corner and fullscale with its mismatch samples and prints both tables, `make pex`
 prints codes at tt on the schematic and the extracted array side by side, `make layout`

@@ -782,9 +782,9 @@ the whole half period, overstated the fundamental. Before the model had its ramp
 switch-loss terms, the INL of the 16 mismatch samples lay between 0.031 and 0.043 LSB (make
 model on commit d15c026): the cells' spread alone, their switch resistances by 1.0 to 1.4 % and
 their capacitances by 0.14 to 0.17 % (one standard deviation over the 63 cells of a sample).
-With the terms, model_inl gives 0.212 to 0.233 LSB over the 16 samples at tt, and the whole
-circuit's own bend at (32,0), 63 abs(V(32,0)) / abs(V(63,0)) - 32 from the codes bench, is
-0.43 LSB at tt, 0.65 at ss_hot and ss_cold and 0.27 at ff_cold (.ci/run of commit 01e6876).
+With the terms, model_inl gives 0.212 to 0.233 LSB over the 16 samples at tt (.ci/run of
+commit 01e6876); the whole circuit's own bend at (32,0), from the codes bench at each corner,
+stands beside it at row inl of the oveiq datasheet, section 5.
 
 The EVM bench draws one mismatch sample (seed 1) for the array and the clock path alike. At
 ss_hot and ss_cold that draw skews I against Q by up to 5.5 and 7.2 deg on some sign

@@ -530,7 +530,9 @@ commit a6d7362, which changed only documents and plot scripts, gave the same fig
 1,846 s and 215.5 CPU-minutes. The run of commit 3279f3e (shared netlist reader, one
 reference word for the allocator testbenches, model_check on cellarray alone) gave the same
 figures in 1,982 s and 235.6 CPU-minutes, so the time of one and the same work spreads by
-about 9 % from run to run on this machine. On a machine with
+about 9 % from run to run on this machine. The run of commit 01e6876, with the model's ramp
+and switch-loss terms (an edge transient in every model bench run), took 1,926 s and
+225.5 CPU-minutes, still over both aims. On a machine with
 2 cores the run would take about 112 minutes, under the 120-minute cut-off by a small margin.
 The whole-circuit transients take about 145 of the CPU-minutes: about 3,700 PSP devices
 evaluated at every Newton iteration, in 12 fullscale runs (four corners and the eight locked
